@@ -1,0 +1,63 @@
+# ----------------------------------------------------------------------------
+# Makefile   build, simulate and sign off GenVectorShifter
+# ----------------------------------------------------------------------------
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+export TMPDIR   := /tmp
+export TERM     ?= xterm
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS    := $(basename $(notdir $(wildcard xschem/gvs_*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists run test
+all: netlists decoder
+
+include rtl/decoder.mk
+
+netlists: $(NETLISTS)
+
+# xschem leaf cells
+# Each cell is netlisted through a one-instance sheet so that the .subckt line
+# carries the parameters of its symbol.
+export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	printf 'v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\nC {%s.sym} 0 0 0 0 {name=x1}\n' $* >$(@D)/sheet_$*.sch
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	  -o $(abspath $(@D)) -N sheet_$*.spice $(@D)/sheet_$*.sch >$@.log 2>&1 || true
+	awk '/^\.subckt $* /{keep=1} keep && !/^\*\./{print} /^\.ends/{keep=0}' $(@D)/sheet_$*.spice >$@
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subckt for $*"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "missing symbol in $*"; rm -f $@; exit 1; }
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath $(@D)) -N $(@F) $< >$@.log 2>&1 || true
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subckt for $*"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Whole circuit at typical, and the tests with sign-off
+# ----------------------------------------------------------------------------
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+WALK_LOG := build/signoff/gvs.sim.walk/spec/walk/tt/command.log
+
+run: all
+	signoff sim signoff/gvs.toml walk --corner tt --samples 0
+	@echo "state  phase  gain  phase_error_deg  gain_db  power_mw  landed"
+	@awk '/^state / { printf "%5d  %5d  %4d  %15.2f  %7.2f  %8.2f  %6s\n", \
+	  $$2, ($$2 < 16 ? $$2 : 15), ($$2 < 16 ? 7 : 0), $$3, $$4, $$5, $$6 }' $(WALK_LOG)
+
+test: all
+	$(PYTHON) -m pytest -p no:cacheprovider -q
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^ *$$'

@@ -1,0 +1,83 @@
+* ----------------------------------------------------------------------------
+* gvs_top.spice   GenVectorShifter top level and its RF chain
+* ----------------------------------------------------------------------------
+
+* ============================================================================
+* RF chain, every analog block, control lines as ports
+* ============================================================================
+.subckt gvs_rf rf_in rf_out ibias
++ i_plus_3 i_plus_2 i_plus_1 i_plus_0 i_minus_3 i_minus_2 i_minus_1 i_minus_0 i_dump_3 i_dump_2
++ i_dump_1 i_dump_0 q_plus_3 q_plus_2 q_plus_1 q_plus_0 q_minus_3 q_minus_2 q_minus_1 q_minus_0
++ q_dump_3 q_dump_2 q_dump_1 q_dump_0
++ g_on_6 g_on_5 g_on_4 g_on_3 g_on_2 g_on_1 g_on_0 g_off_6 g_off_5 g_off_4 g_off_3 g_off_2 g_off_1
++ g_off_0
++ vdd vss
+
+* bias and supply
+XBIAS  ibias nbias vb vbg vbv vdd vss gvs_bias
+XDECAP vdd vss gvs_decap
+
+* input match and hybrid
+XCIN   rf_in hin cap_cmim w=81.6e-6 l=81.6e-6
+XLIN   hin h ind_q10 l=3.6n
+XHYB   h i q vb vss gvs_hybrid
+
+* baluns, couplers and gain stages
+XBALI  i bip bin nbias vdd vss gvs_balun
+XBALQ  q bqp bqn nbias vdd vss gvs_balun
+XACCI  bip bin gip gin vbg vss gvs_acc
+XACCQ  bqp bqn gqp gqn vbg vss gvs_acc
+XGAINI gip gin vip vin nbias vdd vss gvs_gain
+XGAINQ gqp gqn vqp vqn nbias vdd vss gvs_gain
+
+* vector modulator, unit tails and VGA
+XCORE  vip vin vqp vqn t1p t1n vgp vgn t2p t2n nbias
++ i_plus_3 i_plus_2 i_plus_1 i_plus_0 i_minus_3 i_minus_2 i_minus_1 i_minus_0 i_dump_3 i_dump_2
++ i_dump_1 i_dump_0 q_plus_3 q_plus_2 q_plus_1 q_plus_0 q_minus_3 q_minus_2 q_minus_1 q_minus_0
++ q_dump_3 q_dump_2 q_dump_1 q_dump_0
++ g_on_6 g_on_5 g_on_4 g_on_3 g_on_2 g_on_1 g_on_0 g_off_6 g_off_5 g_off_4 g_off_3 g_off_2 g_off_1
++ g_off_0
++ vdd vss gvs_core
+XTANKV vdd vss t1p t1n gvs_tank l=5n cw=12.9e-6 rl=4.75e-6
+XACCV  t1p t1n vgp vgn vbv vss gvs_acc cw=22e-6
+XTANKG vdd vss t2p t2n gvs_tank l=3n cw=21.6e-6 rl=2.8e-6
+
+* output buffer
+XOUT   t2p t2n nbias rf_out vdd vss gvs_outbuf
+
+* estimated wire loads until drawn
+Cw_in   rf_in vss 50f
+Cw_h    h     vss 10f
+Cw_i    i     vss 10f
+Cw_q    q     vss 10f
+Cw_vip  vip   vss 20f
+Cw_vin  vin   vss 20f
+Cw_vqp  vqp   vss 20f
+Cw_vqn  vqn   vss 20f
+Cw_t1p  t1p   vss 40f
+Cw_t1n  t1n   vss 40f
+Cw_vgp  vgp   vss 20f
+Cw_vgn  vgn   vss 20f
+Cw_t2p  t2p   vss 30f
+Cw_t2n  t2n   vss 30f
+Cw_out  rf_out vss 50f
+.ends gvs_rf
+
+* ============================================================================
+* Top level with the decoder
+* ============================================================================
+.subckt gvs_top rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n ibias vdd vss
+XDEC vdd vss ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n
++ i_plus_3 i_plus_2 i_plus_1 i_plus_0 i_minus_3 i_minus_2 i_minus_1 i_minus_0 i_dump_3 i_dump_2
++ i_dump_1 i_dump_0 q_plus_3 q_plus_2 q_plus_1 q_plus_0 q_minus_3 q_minus_2 q_minus_1 q_minus_0
++ q_dump_3 q_dump_2 q_dump_1 q_dump_0
++ g_on_6 g_on_5 g_on_4 g_on_3 g_on_2 g_on_1 g_on_0 g_off_6 g_off_5 g_off_4 g_off_3 g_off_2 g_off_1
++ g_off_0 gvs_decoder
+XRF rf_in rf_out ibias
++ i_plus_3 i_plus_2 i_plus_1 i_plus_0 i_minus_3 i_minus_2 i_minus_1 i_minus_0 i_dump_3 i_dump_2
++ i_dump_1 i_dump_0 q_plus_3 q_plus_2 q_plus_1 q_plus_0 q_minus_3 q_minus_2 q_minus_1 q_minus_0
++ q_dump_3 q_dump_2 q_dump_1 q_dump_0
++ g_on_6 g_on_5 g_on_4 g_on_3 g_on_2 g_on_1 g_on_0 g_off_6 g_off_5 g_off_4 g_off_3 g_off_2 g_off_1
++ g_off_0
++ vdd vss gvs_rf
+.ends gvs_top
