@@ -1,0 +1,49 @@
+* sparam: S-parameters over the band and 0.1 to 20 GHz, 16 states at gain codes 7 and 0
+* ----------------------------------------------------------------------------
+* sparam.sp   band S-parameters and stability
+* ----------------------------------------------------------------------------
+
+.include spice/gvs_core.spice
+.include spice/gvs_top.spice
+.include benches/lib/code_lines.spice
+
+* The direct Newton operating point does not converge on the whole chain, so each
+* operating point goes straight to gmin stepping, which gives the same solution in a
+* third of the iterations.
+.options noopiter
+
+* supply, reference and ports
+Vsupply vsupply 0 {vdd}
+Rsupply vsupply vdd 0.5
+Iref    vdd ibias 100u
+Rref    vdd ibias 1meg
+Vport1  rf_in  0 dc 0 ac 1 portnum 1 z0 50
+Vport2  rf_out 0 dc 0 ac 0 portnum 2 z0 50
+
+XDUT rf_in rf_out ibias
++ i_plus_3 i_plus_2 i_plus_1 i_plus_0 i_minus_3 i_minus_2 i_minus_1 i_minus_0 i_dump_3 i_dump_2
++ i_dump_1 i_dump_0 q_plus_3 q_plus_2 q_plus_1 q_plus_0 q_minus_3 q_minus_2 q_minus_1 q_minus_0
++ q_dump_3 q_dump_2 q_dump_1 q_dump_0
++ g_on_6 g_on_5 g_on_4 g_on_3 g_on_2 g_on_1 g_on_0 g_off_6 g_off_5 g_off_4 g_off_3 g_off_2 g_off_1
++ g_off_0
++ vdd 0 gvs_rf
+
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+
+* gain codes 7 and 0, 16 phase states each
+foreach code 7 0
+  alterparam g=$code
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    alterparam ph=$k
+    reset
+    sp lin 7 2.0g 2.3g
+    wrdata band_g{$code}_p{$k}.txt S_1_1 S_1_2 S_2_1 S_2_2
+    sp dec 20 0.1g 20g
+    wrdata wide_g{$code}_p{$k}.txt S_1_1 S_1_2 S_2_1 S_2_2
+  end
+end
+.endc
+.end
