@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# run.py   supply sideband of the 16 phase states with the decoder
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path[:0] = [str(HERE.parent / "lib"), str(HERE.parent / "post")]
+
+import sideband  # noqa: E402
+import tran_runs as tr  # noqa: E402
+
+# Timing
+RIPPLE        = 10e-3
+RESET_RELEASE = 0.5e-9
+FIRST_LOAD    = 1.5e-9
+LOAD_HIGH     = 1e-9
+STROBE_PERIOD = 100e-9      # 10 MHz reload of the held code
+WINDOW_START  = 8e-9
+STOP          = WINDOW_START + sideband.PERIOD + 0.1e-9
+
+PHASE_STATES = 16
+GAIN_CODE    = 7
+
+
+def state_deck(phase, header, netlist):
+    rises = [FIRST_LOAD + index * STROBE_PERIOD
+             for index in range(int((STOP - FIRST_LOAD) // STROBE_PERIOD) + 1)]
+    sources = tr.input_sources(RESET_RELEASE, rises, LOAD_HIGH, [(0.0, phase, GAIN_CODE)])
+    return tr.transient_deck(f"sideband phase {phase}", header, netlist, sources, STOP,
+                             f"sideband{phase}.txt", ["time", "v(rf_out)"], ripple=RIPPLE)
+
+
+def main():
+    header, netlist, folder = tr.signoff_paths()
+    missing = tr.missing_cells(netlist)
+    if missing:
+        raise RuntimeError(f"no subcircuit for {', '.join(missing)}; list them in the bench's cell")
+    jobs = tr.parallel_jobs()
+
+    decks = {f"sideband{phase}": state_deck(phase, header, netlist)
+             for phase in range(PHASE_STATES)}
+    walls = tr.run_decks(decks, folder, jobs)
+
+    values = []
+    print("# state sideband_dbc side")
+    for phase in range(PHASE_STATES):
+        dbc, side = sideband.state_sideband(folder / f"sideband{phase}.txt", WINDOW_START)
+        values.append(dbc)
+        print(f"state {phase} {dbc:.2f} {side:+d}")
+    for name, seconds in walls.items():
+        print(f"wall_s {name} {seconds:.1f}")
+    worst, _ = sideband.worst_state(values)
+    print(f"sideband_dbc = {worst:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"sideband: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,128 @@
+# ----------------------------------------------------------------------------
+# test_sideband.py   known answers and bad inputs for the sideband bench
+# ----------------------------------------------------------------------------
+
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+sys.path[:0] = [str(BENCHES / "lib")]
+
+import sideband  # noqa: E402
+
+# Both benches name their runner run.py, so each is loaded under its own name.
+_spec = importlib.util.spec_from_file_location("sideband_run", BENCHES / "sideband" / "run.py")
+sideband_run = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(sideband_run)
+
+CASES = Path(__file__).parent / "cases"
+
+CARRIER = 2.2e9
+OFFSET  = 20e6
+
+
+def write_tones(path, lower, upper, t_stop=110e-9, seed=3):
+    """wrdata file of a 1 V carrier with sidebands of the given amplitudes.
+
+    The grid is uneven with steps of at most 20 ps, as a transient writes.
+    Interpolation between its samples costs the sidebands about 0.03 dB.
+    """
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(12e-12, 20e-12, int(t_stop / 12e-12) + 2)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    t = t[t < t_stop]
+    v = (np.cos(2 * math.pi * CARRIER * t + 0.4)
+         + lower * np.cos(2 * math.pi * (CARRIER - OFFSET) * t + 1.1)
+         + upper * np.cos(2 * math.pi * (CARRIER + OFFSET) * t - 0.3))
+    rows = "\n".join(f" {when:.15e}  {value:.15e}" for when, value in zip(t, v))
+    path.write_text(" time                   v(rf_out)\n" + rows + "\n")
+    return path
+
+
+# ----------------------------------------------------------------------------
+# One state
+# ----------------------------------------------------------------------------
+
+def test_state_sideband_known_answer(tmp_path):
+    path = write_tones(tmp_path / "tones.txt", lower=0.01, upper=0.02)
+    dbc, side = sideband.state_sideband(path, 8e-9)
+    assert dbc == pytest.approx(20.0 * math.log10(0.02), abs=0.1)
+    assert side == 1
+
+
+def test_state_sideband_picks_lower_side(tmp_path):
+    path = write_tones(tmp_path / "tones.txt", lower=0.005, upper=0.0025)
+    dbc, side = sideband.state_sideband(path, 8e-9)
+    assert dbc == pytest.approx(20.0 * math.log10(0.005), abs=0.1)
+    assert side == -1
+
+
+def test_state_sideband_of_pure_carrier_is_low(tmp_path):
+    path = write_tones(tmp_path / "tones.txt", lower=0.0, upper=0.0)
+    dbc, _ = sideband.state_sideband(path, 8e-9)
+    assert dbc < -80.0
+
+
+def test_state_sideband_rejects_bad_files(tmp_path):
+    with pytest.raises(ValueError, match="no such file"):
+        sideband.state_sideband(tmp_path / "absent.txt", 8e-9)
+    with pytest.raises(ValueError, match="non-numeric"):
+        sideband.state_sideband(CASES / "sideband_garbled.txt", 0.0)
+    path = write_tones(tmp_path / "tones.txt", lower=0.01, upper=0.01)
+    with pytest.raises(ValueError, match="no vector"):
+        sideband.state_sideband(path, 8e-9, node="v(out)")
+
+
+def test_state_sideband_rejects_short_data(tmp_path):
+    path = write_tones(tmp_path / "tones.txt", lower=0.01, upper=0.01, t_stop=60e-9)
+    with pytest.raises(ValueError, match="outside"):
+        sideband.state_sideband(path, 8e-9)
+
+
+# ----------------------------------------------------------------------------
+# Worst state
+# ----------------------------------------------------------------------------
+
+def test_worst_state_both_orders():
+    assert sideband.worst_state([-52.0, -41.5, -47.0]) == (-41.5, 1)
+    assert sideband.worst_state([-41.5, -52.0, -47.0]) == (-41.5, 0)
+    assert sideband.worst_state([-47.0, -52.0, -41.5]) == (-41.5, 2)
+
+
+def test_worst_state_rejects_bad_values():
+    with pytest.raises(ValueError):
+        sideband.worst_state([])
+    with pytest.raises(ValueError):
+        sideband.worst_state([-50.0, math.nan])
+
+
+# ----------------------------------------------------------------------------
+# Deck timing
+# ----------------------------------------------------------------------------
+
+def test_window_holds_one_strobe_period():
+    start = sideband_run.WINDOW_START
+    stop = start + sideband.PERIOD
+    assert sideband.PERIOD * CARRIER == pytest.approx(220.0)
+    assert sideband.PERIOD * OFFSET == pytest.approx(2.0)
+    assert sideband_run.STROBE_PERIOD == pytest.approx(sideband.PERIOD)
+    assert sideband_run.FIRST_LOAD + sideband_run.LOAD_HIGH < start
+    assert stop < sideband_run.STOP
+
+
+def test_state_deck_reloads_held_code():
+    deck = sideband_run.state_deck(6, "/header.spice", "/cells.spice")
+    lines = {line.split()[0]: line for line in deck.splitlines() if line.startswith("V")}
+    assert lines["Vload_drive"].endswith(
+        "pwl(0 0 1.5e-09 0 1.6e-09 {vdd} 2.5e-09 {vdd} 2.6e-09 0 "
+        "1.015e-07 0 1.016e-07 {vdd} 1.025e-07 {vdd} 1.026e-07 0)")
+    assert lines["Vph3_drive"].endswith(" 0")
+    assert lines["Vph2_drive"].endswith("{vdd}")
+    assert lines["Vph1_drive"].endswith("{vdd}")
+    assert lines["Vph0_drive"].endswith(" 0")
+    assert ".param ripple=0.01 rf_emf=0.02" in deck

@@ -1,0 +1,282 @@
+# ----------------------------------------------------------------------------
+# test_walk.py   known answers and bad inputs for the walk bench
+# ----------------------------------------------------------------------------
+
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+sys.path[:0] = [str(BENCHES / "lib")]
+
+import tran_runs as tr  # noqa: E402
+import walk  # noqa: E402
+
+# Both benches name their runner run.py, so each is loaded under its own name.
+_spec = importlib.util.spec_from_file_location("walk_run", BENCHES / "walk" / "run.py")
+walk_run = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(walk_run)
+
+EMF = 0.02
+
+
+def ideal_phasors(amplitude=0.04, offset_deg=30.0, drop_db=18.1):
+    states = amplitude * np.exp(1j * np.radians(offset_deg + 22.5 * np.arange(16)))
+    return np.append(states, states[-1] * 10.0 ** (-drop_db / 20.0))
+
+
+# ----------------------------------------------------------------------------
+# Control mapping
+# ----------------------------------------------------------------------------
+
+def test_weights_invert_for_upper_codes():
+    assert walk.weights(2) == (9, 9)
+    assert walk.weights(8) == (-13, 0)
+    assert walk.weights(12) == (0, -13)
+    assert walk.weights(15) == (12, -5)
+
+
+def test_unit_lines_follow_segments():
+    assert walk.unit_lines(9) == ["plus"] * 9 + ["dump"] * 4
+    assert walk.unit_lines(-5) == ["minus"] * 5 + ["dump"] * 8
+    assert walk.unit_lines(0) == ["dump"] * 13
+    assert walk.unit_lines(-13) == ["minus"] * 13
+
+
+def test_changed_tails_of_sign_step():
+    expected = [f"ti{unit}" for unit in range(9)] + [f"tq{unit}" for unit in range(9)]
+    assert walk.changed_tails(2, 10) == expected
+
+
+def test_changed_tails_of_small_step():
+    assert walk.changed_tails(0, 1) == ["ti12", "tq0", "tq1", "tq2", "tq3", "tq4"]
+    assert walk.changed_tails(1, 0) == ["ti12", "tq0", "tq1", "tq2", "tq3", "tq4"]
+    assert walk.changed_tails(5, 5) == []
+
+
+@pytest.mark.parametrize("code", [-1, 16, 2.0, "3"])
+def test_weights_reject_bad_codes(code):
+    with pytest.raises(ValueError):
+        walk.weights(code)
+
+
+# ----------------------------------------------------------------------------
+# Window measures
+# ----------------------------------------------------------------------------
+
+def test_window_mean_of_ramp_on_uneven_grid():
+    rng = np.random.default_rng(7)
+    t = np.concatenate(([0.0], np.sort(rng.uniform(0.0, 1.0, 50)), [1.0]))
+    assert walk.window_mean(t, 3.0 + 2.0 * t, 0.2, 0.7) == pytest.approx(3.9, rel=1e-12)
+
+
+def test_window_mean_of_whole_cycles():
+    t = np.linspace(0.0, 4e-9, 4001)
+    x = 0.7 + np.sin(2.0 * math.pi * 2.2e9 * t)
+    assert walk.window_mean(t, x, 1e-9, 1e-9 + 5 / 2.2e9) == pytest.approx(0.7, abs=1e-5)
+
+
+def test_supply_power_known_answer_and_sign():
+    t = np.linspace(0.0, 10e-9, 101)
+    drawn = np.full(t.size, -28e-3)
+    assert walk.supply_power_mw(t, drawn, 1.2, 2e-9, 8e-9) == pytest.approx(33.6, rel=1e-12)
+    assert walk.supply_power_mw(t, -drawn, 1.2, 2e-9, 8e-9) == pytest.approx(-33.6, rel=1e-12)
+
+
+def test_supply_power_averages_only_its_window():
+    t = np.linspace(0.0, 10e-9, 1001)
+    current = np.where(t < 5e-9, -10e-3, -30e-3)
+    assert walk.supply_power_mw(t, current, 1.0, 6e-9, 9e-9) == pytest.approx(30.0, rel=1e-9)
+    assert walk.supply_power_mw(t, current, 1.0, 1e-9, 4e-9) == pytest.approx(10.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("window", [(3e-9, 2e-9), (-1e-9, 2e-9), (2e-9, 11e-9), (1e-9, math.nan)])
+def test_window_mean_rejects_bad_windows(window):
+    t = np.linspace(0.0, 10e-9, 11)
+    with pytest.raises(ValueError):
+        walk.window_mean(t, np.ones(t.size), *window)
+
+
+def test_window_mean_rejects_bad_data():
+    t = np.linspace(0.0, 10e-9, 11)
+    with pytest.raises(ValueError, match="samples"):
+        walk.window_mean(t, np.ones(10), 1e-9, 2e-9)
+    with pytest.raises(ValueError, match="NaN"):
+        walk.window_mean(t, np.where(t > 5e-9, math.nan, 1.0), 1e-9, 2e-9)
+    with pytest.raises(ValueError, match="increasing"):
+        walk.window_mean(t[::-1], np.ones(t.size), 1e-9, 2e-9)
+    with pytest.raises(ValueError, match="vdd"):
+        walk.supply_power_mw(t, np.ones(t.size), 0.0, 1e-9, 2e-9)
+
+
+def step_case(first_dip, second_dip):
+    t = np.linspace(0.0, 20e-9, 2001)
+    common = np.full(t.size, 1.1)
+    common[(t > 12e-9) & (t < 13e-9)] = 1.05
+    tails = [np.full(t.size, 0.40), np.full(t.size, 0.40)]
+    tails[0][(t > 11e-9) & (t < 11.5e-9)] = first_dip
+    tails[1][(t > 11e-9) & (t < 11.5e-9)] = second_dip
+    tails[1][t < 5e-9] = 0.01
+    return t, tails, common
+
+
+def test_step_extremes_known_answer_both_orders():
+    for first, second in ((0.30, 0.25), (0.25, 0.30)):
+        t, tails, common = step_case(first, second)
+        tail_min, deviation = walk.step_extremes(t, tails, common, (2e-9, 8e-9), (10e-9, 18e-9))
+        assert tail_min == pytest.approx(0.25)
+        assert deviation == pytest.approx(50.0, rel=1e-9)
+
+
+def test_step_extremes_rejects_bad_input():
+    t, tails, common = step_case(0.3, 0.25)
+    with pytest.raises(ValueError, match="no tail"):
+        walk.step_extremes(t, [], common, (2e-9, 8e-9), (10e-9, 18e-9))
+    with pytest.raises(ValueError, match="outside"):
+        walk.step_extremes(t, tails, common, (2e-9, 8e-9), (10e-9, 30e-9))
+    with pytest.raises(ValueError, match="samples"):
+        walk.step_extremes(t, [tails[0][:-1]], common, (2e-9, 8e-9), (10e-9, 18e-9))
+
+
+# ----------------------------------------------------------------------------
+# Classifier
+# ----------------------------------------------------------------------------
+
+def test_classify_ideal_walk():
+    errors, gains, landed = walk.classify_walk(ideal_phasors(), EMF)
+    assert landed.all()
+    assert np.allclose(errors, 0.0, atol=1e-9)
+    assert gains[0] == pytest.approx(20.0 * math.log10(4.0), abs=1e-9)
+    assert gains[16] == pytest.approx(gains[15] - 18.1, abs=1e-9)
+
+
+def test_classify_catches_reversed_phase_steps():
+    phasors = ideal_phasors()
+    phasors = np.conj(phasors)
+    _, _, landed = walk.classify_walk(phasors, EMF)
+    assert landed.tolist() == [k in (0, 8, 16) for k in range(17)]
+
+
+@pytest.mark.parametrize("error_deg, expected", [(11.0, True), (11.5, False), (-11.5, False)])
+def test_classify_phase_window(error_deg, expected):
+    phasors = ideal_phasors()
+    phasors[5] *= np.exp(1j * np.radians(error_deg))
+    errors, _, landed = walk.classify_walk(phasors, EMF)
+    assert errors[5] == pytest.approx(error_deg, abs=1e-9)
+    assert landed[5] == expected
+    assert landed.sum() == 16 + expected
+
+
+@pytest.mark.parametrize("step_db, expected", [(1.4, True), (1.7, False), (-1.7, False)])
+def test_classify_gain_window(step_db, expected):
+    phasors = ideal_phasors()
+    phasors[9] *= 10.0 ** (step_db / 20.0)
+    _, _, landed = walk.classify_walk(phasors, EMF)
+    assert landed[9] == expected
+
+
+@pytest.mark.parametrize("drop_db, rotate_deg, expected",
+                         [(16.0, 0.0, True), (14.0, 0.0, False), (21.5, 0.0, False),
+                          (18.1, 10.0, True), (18.1, 12.0, False), (-18.1, 0.0, False)])
+def test_classify_gain_code_zero(drop_db, rotate_deg, expected):
+    phasors = ideal_phasors(drop_db=drop_db)
+    phasors[16] *= np.exp(1j * np.radians(rotate_deg))
+    errors, _, landed = walk.classify_walk(phasors, EMF)
+    assert errors[16] == pytest.approx(rotate_deg, abs=1e-9)
+    assert landed[16] == expected
+    assert landed[:16].all()
+
+
+def test_classify_rejects_bad_input():
+    phasors = ideal_phasors()
+    with pytest.raises(ValueError, match="17"):
+        walk.classify_walk(phasors[:16], EMF)
+    with pytest.raises(ValueError, match="NaN"):
+        walk.classify_walk(np.where(np.arange(17) == 3, np.nan, phasors), EMF)
+    with pytest.raises(ValueError, match="no output"):
+        walk.classify_walk(np.where(np.arange(17) == 3, 0.0, phasors), EMF)
+    with pytest.raises(ValueError, match="source_emf"):
+        walk.classify_walk(phasors, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Runs and stimulus
+# ----------------------------------------------------------------------------
+
+def test_chunks_reach_every_state_from_its_neighbour():
+    plans = walk_run.chunks()
+    counted = [role for loads in plans.values() for *_, role in loads if isinstance(role, int)]
+    assert sorted(counted) == list(range(17))
+    for loads in plans.values():
+        for phase, gain, role in loads:
+            if isinstance(role, int):
+                assert (phase, gain) == walk_run.STATES[role]
+        first, second = loads[0], loads[1]
+        if first[2] == "preload":
+            assert (first[0], first[1]) == walk_run.STATES[second[2] - 1]
+        else:
+            assert first[2] == 0
+    step = plans["walk0"][-2:]
+    assert [(phase, role) for phase, _, role in step] == [(2, "reference"), (10, "step")]
+
+
+def test_walk_windows_sit_between_strobes():
+    assert walk_run.LOAD_HIGH < walk_run.CODE_DELAY < walk_run.SETTLE
+    assert walk_run.SETTLE + walk_run.WINDOW < walk_run.LOAD_PERIOD
+    assert walk_run.WINDOW * tr.CARRIER_HZ == pytest.approx(8.0)
+
+
+def test_pwl_ramps_at_each_change():
+    text = tr.pwl(0, [(1e-9, 1), (3e-9, 1), (5e-9, 0)])
+    assert text == "pwl(0 0 1e-09 0 1.1e-09 {vdd} 5e-09 {vdd} 5.1e-09 0)"
+    assert tr.pwl(1, []) == "{vdd}"
+    with pytest.raises(ValueError, match="edge"):
+        tr.pwl(0, [(1e-9, 1), (1.05e-9, 0)])
+    with pytest.raises(ValueError, match="0 or 1"):
+        tr.pwl(0, [(1e-9, 2)])
+
+
+def test_input_sources_set_code_bits():
+    text = tr.input_sources(0.5e-9, [1.5e-9], 1e-9, [(0.0, 10, 7), (3e-9, 5, 0)])
+    lines = dict(line.split(" ", 1) for line in text.splitlines())
+    assert lines["Vph3_drive"] == "ph3_drive 0 pwl(0 {vdd} 3e-09 {vdd} 3.1e-09 0)"
+    assert lines["Vph0_drive"] == "ph0_drive 0 pwl(0 0 3e-09 0 3.1e-09 {vdd})"
+    assert lines["Vg1_drive"] == "g1_drive 0 pwl(0 {vdd} 3e-09 {vdd} 3.1e-09 0)"
+    assert lines["Vload_drive"] == "load_drive 0 pwl(0 0 1.5e-09 0 1.6e-09 {vdd} 2.5e-09 {vdd} 2.6e-09 0)"
+    with pytest.raises(ValueError, match="time 0"):
+        tr.input_sources(0.5e-9, [1.5e-9], 1e-9, [(1e-9, 10, 7)])
+
+
+def test_parallel_jobs_from_environment():
+    assert tr.parallel_jobs({}) == 4
+    assert tr.parallel_jobs({tr.JOBS_VARIABLE: "3"}) == 3
+    for text in ("0", "-2", "two", ""):
+        with pytest.raises(RuntimeError):
+            tr.parallel_jobs({tr.JOBS_VARIABLE: text})
+
+
+def test_log_faults(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Using KLU as Direct Linear Solver\nNo. of Data Rows : 5\n")
+    assert tr.log_faults(log) == []
+    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+    assert len(tr.log_faults(log)) == 1
+    log.write_text("Error on line 12 or its substitute:\n")
+    assert len(tr.log_faults(log)) == 1
+    assert tr.log_faults(tmp_path / "absent.log") != []
+
+
+def test_missing_cells_names_undefined_leaves(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* empty\n")
+    missing = tr.missing_cells(netlist)
+    assert {"gvs_dac", "gvs_vmslice", "ind_q10", "sg13g2_buf_2", "sg13g2_dfrbpq_1"} <= set(missing)
+    assert "gvs_rf" not in missing
+    netlist.write_text(".subckt gvs_dac nbias vss\n+ ti0 ti1\n.ends\n.SUBCKT sg13g2_buf_2 X A VDD VSS\n.ends\n")
+    missing_now = tr.missing_cells(netlist)
+    assert "gvs_dac" not in missing_now and "sg13g2_buf_2" not in missing_now
+    assert len(missing_now) == len(missing) - 2
