@@ -1,0 +1,56 @@
+* noise: noise figure at 2.2 GHz and maximum gain, 16 phase states
+* ----------------------------------------------------------------------------
+* noise.sp   noise figure and block shares from .noise
+* ----------------------------------------------------------------------------
+
+.include spice/gvs_core.spice
+.include spice/gvs_top.spice
+.include benches/lib/code_lines.spice
+.param g=7
+
+* supply, reference and ports
+Vsupply vsupply 0 {vdd}
+Rsupply vsupply vdd 0.5
+Iref    vdd ibias 100u
+Rref    vdd ibias 1meg
+Vsource source 0 dc 0 ac 1
+Rsource source rf_in 50
+
+* The load is noiseless, because the noise figure counts what the IP adds.
+Rload   rf_out 0 50 noisy=0
+
+XDUT rf_in rf_out ibias
++ i_plus_3 i_plus_2 i_plus_1 i_plus_0 i_minus_3 i_minus_2 i_minus_1 i_minus_0 i_dump_3 i_dump_2
++ i_dump_1 i_dump_0 q_plus_3 q_plus_2 q_plus_1 q_plus_0 q_minus_3 q_minus_2 q_minus_1 q_minus_0
++ q_dump_3 q_dump_2 q_dump_1 q_dump_0
++ g_on_6 g_on_5 g_on_4 g_on_3 g_on_2 g_on_1 g_on_0 g_off_6 g_off_5 g_off_4 g_off_3 g_off_2 g_off_1
++ g_off_0
++ vdd 0 gvs_rf
+
+* lone rppd into a noiseless load
+Vcheck  check_in 0 dc 0 ac 1
+XRcheck check_in check 0 rppd w=10u l=3.585u b=0
+Rcheck  check 0 100 noisy=0
+
+.control
+set noaskquit
+
+* rppd check
+ac lin 1 2.2g 2.2g
+let check_gain = real(v(check))
+echo "rppd_gain $&check_gain"
+noise v(check) vcheck lin 1 2.2g 2.2g
+echo "rppd_noise $&onoise_spectrum"
+
+* 16 phase states, device noise of state 0
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam ph=$k
+  reset
+  noise v(rf_out) vsource lin 1 2.2g 2.2g 1
+  if $k eq 0
+    print all > noise_devices.txt
+  end
+  echo "noise_state $k $&onoise_spectrum $&onoise_rsource"
+end
+.endc
+.end
