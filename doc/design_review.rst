@@ -1,0 +1,103 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst   findings of the plan review and their coverage
+.. ----------------------------------------------------------------------------
+
+=====================================
+GenVectorShifter design review record
+=====================================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reviewers who had no part in it, each working concrete cases
+through it at the worst corner. The table below keeps each finding with the fix taken into the design and
+the bench or run that covers it. A bench named here is one of the project's sign-off benches unless it is
+called a block bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 9 34 28 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - serious
+     - With rf_in AC-coupled and a MIM at the head of the Q arm, the hybrid's common node, the I output
+       and the I balun gate have no DC path at any corner, so the I channel floats near 0 V and states 0
+       and 8 lose their gain.
+     - A 10 kohm rppd returns the common node (after the 3.6 nH) to vb, and vb carries 50 pF so that it
+       is an RF ground in series with the Q arm.
+     - The phase bench prints v(i) - v(vb) and v(q) - v(vb) at its operating point at every corner, then
+       the 16 states.
+   * - DR-2
+     - serious
+     - The balun's CS drain (near 1.1 V) and follower source (near 0.1 V) drive the gain pair DC-coupled,
+       which switches it fully and puts the follower sink in triode.
+     - Each balun output reaches its gain-stage gate through an AC coupler (cap_cmim near five times the
+       gate capacitance, 20 kohm rppd to a replica bias). The follower sink is sized for 50 mV over Vdsat
+       at ss_cold.
+     - The phase bench prints the gain-stage and VM gate differences and the least Vds margin of every
+       stack (balun, gain stage, VM, unit tail, VGA and output buffer) at every corner.
+   * - DR-3
+     - serious
+     - A follower cannot give -9 dB into 50 ohm and S22 below -7 dB at once, and the tanks shift about
+       5 % low at ss_hot, which drops S21 at 2.3 GHz to 3 to 5 dB.
+     - The buffer is budgeted at -11 dB. A 10 ohm rppd in series with the follower output holds S22 near
+       -9.5 dB at tt. The tanks are de-Q'd and S21 at tt is about 10 dB at the band edge.
+     - sparam at every corner (s21_min_db, s22_max_db).
+   * - DR-4
+     - moderate
+     - The single-ended follower's signal current through the bench's 0.5 ohm moves vdd, which the balun
+       loads pass on, so states move by up to 3.3 deg at ff_cold.
+     - A matched dummy follower drives an on-chip 50 ohm rppd through an identical DC block and series
+       resistor, and vdd has 80 pF of MIM decoupling.
+     - The phase bench runs the 16 states with 0.5 ohm and with no supply resistance and prints the
+       largest phase difference (supply_coupling_deg) at every corner. It is 0.57 deg at ff_cold, over
+       the 0.3 deg aimed at, and is listed as pending.
+   * - DR-5
+     - moderate
+     - At ss_cold a sign or dump change (code 2 to 10) releases the outgoing switches before the incoming
+       ones conduct, so the unit drains are pulled low for about 0.9 ns and the tank common mode kicks.
+     - The decoder makes before it breaks: new lines assert on the rising edge of load, and the lines
+       they replace release on its falling edge.
+     - walk prints the lowest unit tail voltage and the tank common-mode peak during a 2 to 10 step
+       (0.32 V and 32 mV at tt, 0.18 V and 52 mV at ss_hot). The overlap check of the logic bench comes
+       with that bench.
+   * - DR-6
+     - serious
+     - A two-switch VGA unit only steers its tail, so at code 0 most pairs carry no current, the VM tank
+       loses about 180 fF and the phase drifts 8 to 21 deg across the gain codes.
+     - Every VGA unit steers its current after the pair with four switches (to the tank or to vdd), so
+       every pair always conducts. The gain lines carry their complements.
+     - The vgacap block bench prints the per-side input capacitance at codes 0 and 7, and gain prints
+       phase_drift_deg at every corner.
+   * - DR-7
+     - serious
+     - Carrying the decoder through a 21-level p1db ladder takes 23 to 53 minutes a run.
+     - p1db holds its codes with tied kit inverters and uses a small-signal reference and six levels.
+       Transients use a 20 ps maximum step and save only the nodes that they measure. A bench that would
+       run over 8 minutes splits its states into parallel single-thread runs.
+     - The wall time of each transient bench is recorded in the datasheet, section 5. A sideband state
+       still runs over 8 minutes, which is listed as pending.
+   * - DR-8
+     - moderate
+     - The hybrid alone gives 6.2 to 8.2 dB of noise figure and the gain stage adds more, so the chain
+       reaches 13.6 to 15.4 dB against the 12 dB stretch row.
+     - The balun and gain stage run at the highest transconductance that the power limit allows. The
+       stretch row stays printed as unmet where it is missed.
+     - noise at tt prints the noise figure of every state and each block's share.
+   * - DR-9
+     - moderate
+     - At -20 dBm and ff_cold the VM input reaches about 100 mV peak and compresses by 0.6 to 0.7 dB,
+       and the VGA input was not budgeted.
+     - A compression budget of 0.3 dB each for the VM, VGA and buffer at -20 dBm, with the VM units near
+       gm/Id 8.
+     - p1db at every corner. The VM block transient at 100 mV is not built yet and is listed as pending.
+   * - DR-10
+     - moderate
+     - With w R C at 0.995 the hybrid alone costs 4.37 deg at ff_cold and 4.41 deg at ss_hot.
+     - w R C is centred at 1.010 at tt (100.15 ohm and 729.5 fF).
+     - phase at every corner. The model's per-corner hybrid term comes with the model.

@@ -1,0 +1,76 @@
+# GenVectorShifter
+
+GenVectorShifter is a 2.2 GHz active vector-modulator phase shifter for IHP SG13G2, built from sg13_lv
+devices and run from one 1.2 V supply (1.08 to 1.32 V, 0 to 70 C). A 4-bit phase code selects one of 16
+states 22.5 deg apart and a 3-bit gain code one of 8 gain states over about 18 dB. Both codes are latched
+on the rising edge of the load strobe. RF input and output are single-ended 50 ohm.
+
+The input is matched by a 3.6 nH series inductor into an RC-CR quadrature hybrid. Two active baluns and
+differential gain stages drive the I and Q halves of a Gilbert-cell vector modulator, which is built from
+13 unit slices per half. Each slice is a unit pair on its own unit tail source, and its switches send the
+drain currents to the tank straight, crossed or both to vdd. Every unit therefore conducts in every
+state, so the supply current and the loading of the gain stages stay the same across all 128 code pairs.
+A VGA of 24 units steers its unit currents in the same way, and a source follower with a matched dummy
+follower drives the output.
+
+The block diagram is shown below.
+
+```
+ rf_in -C- 3.6n -+- R -+- i -[balun]-C-[gain]=+
+                 |     C                       +=[VM, 2 x 13 slices]=[tank]=C=[VGA, 24 units]=[tank]=[follower + dummy]- rf_out
+                 +- C -+- q -[balun]-C-[gain]=+          |                            |
+                 10k to vb (RF ground)            [26 unit tail sources]      gain lines and complements
+ ph[3:0] g[2:0] load rst_n -> [decoder, make before break] -> plus, minus, dump and gain lines
+ ibias 100 uA -> [bias mirrors and replica gate biases] -> every tail and gate bias
+```
+
+## 1 Results
+
+Every figure below comes from the schematic (xschem netlists and hand-written SPICE, with estimated wire
+loads) at the typical corner (tt, 1.2 V, 27 C), from the `signoff sim` run of the named bench on
+2026-12-22 without mismatch. The figures at the other corners are in the datasheet (doc/datasheet.md).
+
+| Row                                 | Limit         | Figure at tt   | Bench    |
+|-------------------------------------|---------------|----------------|----------|
+| RMS phase error, 2.2 GHz            | 5 deg max     | 0.73 deg       | phase    |
+| RMS gain error, 2.2 GHz             | 1 dB max      | 0.13 dB        | phase    |
+| Lowest S21, 2.0 to 2.3 GHz          | 4 dB min      | 8.0 dB         | sparam   |
+| Highest S11, 2.0 to 2.3 GHz         | -7 dB max     | -15.1 dB       | sparam   |
+| Highest S22, 2.0 to 2.3 GHz         | -7 dB max     | -11.1 dB       | sparam   |
+| Least mu, 0.1 to 20 GHz             | 1 min         | 1.23           | sparam   |
+| Gain control range                  | 15 dB min     | 17.8 dB        | gain     |
+| Phase drift across the gain codes   | 5 deg max     | 3.2 deg        | gain     |
+| States landed in the walk           | 17 min        | 17             | walk     |
+| Supply power                        | 40 mW max     | 34.6 mW        | walk     |
+| Sideband at 20 MHz offset           | -36 dBc max   | -36.9 dBc      | sideband |
+| Input P1dB (stretch)                | -20 dBm min   | -19.8 dBm      | p1db     |
+| Noise figure (stretch)              | 12 dB max     | 14.7 dB        | noise    |
+
+Rows not met or not built yet are listed in signoff/pending, which CI prints.
+
+## 2 Set-up
+
+The project needs the installed `signoff` command, which is its sign-off. Its last line is the verdict,
+and only SIGNOFF PASS is signed off. The other tools are ngspice 45, xschem, Yosys, Icarus Verilog and
+Python 3 with numpy, scipy and pytest, with the IHP SG13G2 PDK under $PDK_ROOT.
+
+Two commands do all the work on a fresh machine:
+
+    make run     # the whole circuit at tt, with the decoder, printing the state table
+    make test    # the tests, then signoff run on every configuration in signoff/
+
+`make` alone builds the netlists of the xschem cells and synthesises the decoder into build/.
+
+## 3 Files
+
+The project is laid out as follows.
+
+| Path          | Contents                                                                 |
+|---------------|--------------------------------------------------------------------------|
+| xschem/       | leaf cells as xschem schematics and symbols                              |
+| spice/        | gvs_core and gvs_top (hand-written SPICE) and the inductor model ind_q10 |
+| rtl/          | the decoder in SystemVerilog, its synthesis script and netlist writer    |
+| benches/      | ngspice testbenches, their command scripts and the measurement code      |
+| signoff/      | sign-off configuration, the locked limits and the pending list           |
+| tests/        | pytest tests of the measurement code and the decoder                     |
+| doc/          | datasheet, design review record and notes on design failures             |
