@@ -64,7 +64,7 @@ called a block bench.
      - The decoder makes before it breaks: new lines assert on the rising edge of load, and the lines
        they replace release on its falling edge.
      - walk prints the lowest unit tail voltage and the tank common-mode peak during a 2 to 10 step
-       (0.32 V and 32 mV at tt, 0.18 V and 52 mV at ss_hot). The overlap check of the logic bench comes
+       (0.36 V and 32 mV at tt, 0.18 V and 52 mV at ss_hot). The overlap check of the logic bench comes
        with that bench.
    * - DR-6
      - serious

@@ -41,7 +41,7 @@ loads) at the typical corner (tt, 1.2 V, 27 C), from the `signoff sim` run of th
 | Gain control range                  | 15 dB min     | 17.8 dB        | gain     |
 | Phase drift across the gain codes   | 5 deg max     | 3.2 deg        | gain     |
 | States landed in the walk           | 17 min        | 17             | walk     |
-| Supply power                        | 40 mW max     | 34.6 mW        | walk     |
+| Supply power                        | 40 mW max     | 34.8 mW        | walk     |
 | Sideband at 20 MHz offset           | -36 dBc max   | -36.9 dBc      | sideband |
 | Input P1dB (stretch)                | -20 dBm min   | -19.8 dBm      | p1db     |
 | Noise figure (stretch)              | 12 dB max     | 14.7 dB        | noise    |

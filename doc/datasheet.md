@@ -53,7 +53,7 @@ run at outside CI.
 | Phase drift across gain (deg)     | 5 max        | 3.17     | 2.36     | 2.61     | 3.23     |
 | Walk, states landed               | 17 min       | 17       | -        | 17       | -        |
 | Sideband, worst state (dBc)       | -36 max      | -36.91   | -34.97   | -35.81   | -        |
-| Supply power (mW)                 | 40 max       | 34.6     | -        | 28.7     | -        |
+| Supply power (mW)                 | 40 max       | 34.8     | -        | 28.7     | -        |
 | Input P1dB, stretch (dBm)         | -20 min      | -19.8    | -21.3    | -19.4    | -21.2    |
 | Noise figure, stretch (dB)        | 12 max       | 14.7     | -        | -        | -        |
 
@@ -88,8 +88,8 @@ per phase state.
 
 | Bench    | Runs       | Longest run             | Bench wall time |
 |----------|------------|-------------------------|-----------------|
-| walk     | 4 chunks   | 342 s (ss_hot)          | 526 s (tt)      |
-| sideband | 16 states  | 6 to 11 min of CPU      | about 30 min    |
+| walk     | 4 chunks   | 272 s (tt), 342 s (ss_hot) | 481 s (tt)   |
+| sideband | 16 states  | 600 to 725 s (tt)       | 3967 s (tt)     |
 | p1db     | 16 states  | 57 s alone (tt)         | 401 s (tt)      |
 
 A sideband state runs over the 8 minutes allowed for one run, because the decoder carries about 2500
