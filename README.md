@@ -28,7 +28,8 @@ The block diagram is shown below.
 
 Every figure below comes from the schematic (xschem netlists and hand-written SPICE, with estimated wire
 loads) at the typical corner (tt, 1.2 V, 27 C), from the `signoff sim` run of the named bench on
-2026-12-22 without mismatch. The figures at the other corners are in the datasheet (doc/datasheet.md).
+2026-12-22 without mismatch, except the sideband, which comes from the `signoff run` of `.ci/run` in a
+fresh clone on the same day. The figures at the other corners are in the datasheet (doc/datasheet.md).
 
 | Row                                 | Limit         | Figure at tt   | Bench    |
 |-------------------------------------|---------------|----------------|----------|
@@ -42,7 +43,7 @@ loads) at the typical corner (tt, 1.2 V, 27 C), from the `signoff sim` run of th
 | Phase drift across the gain codes   | 5 deg max     | 3.2 deg        | gain     |
 | States landed in the walk           | 17 min        | 17             | walk     |
 | Supply power                        | 40 mW max     | 34.8 mW        | walk     |
-| Sideband at 20 MHz offset           | -36 dBc max   | -36.9 dBc      | sideband |
+| Sideband at 20 MHz offset           | -36 dBc max   | -36.5 dBc      | sideband |
 | Input P1dB (stretch)                | -20 dBm min   | -19.8 dBm      | p1db     |
 | Noise figure (stretch)              | 12 dB max     | 14.7 dB        | noise    |
 

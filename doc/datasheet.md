@@ -51,15 +51,16 @@ run at outside CI.
 | Least mu, 0.1 to 20 GHz           | 1 min        | 1.23     | 1.28     | 1.29     | 1.18     |
 | Gain range (dB)                   | 15 min       | 17.79    | 17.71    | 17.64    | 17.90    |
 | Phase drift across gain (deg)     | 5 max        | 3.17     | 2.36     | 2.61     | 3.23     |
-| Walk, states landed               | 17 min       | 17       | -        | 17       | -        |
-| Sideband, worst state (dBc)       | -36 max      | -36.91   | -34.97   | -35.81   | -        |
+| Walk, states landed               | 17 min       | 17       | 17       | 17       | 17       |
+| Sideband, worst state (dBc)       | -36 max      | -36.49   | -34.57   | -35.55   | -36.87   |
 | Supply power (mW)                 | 40 max       | 34.8     | -        | 28.7     | -        |
 | Input P1dB, stretch (dBm)         | -20 min      | -19.8    | -21.3    | -19.4    | -21.2    |
 | Noise figure, stretch (dB)        | 12 max       | 14.7     | -        | -        | -        |
 
 The hybrid's w R C moves by about 20 % over the passive corners, and that alone accounts for most of the
-RMS phase error away from tt. The sideband at ss_cold and ss_hot was run for states 5 and 6 alone (the
-worst two at tt), with the sideband bench's decks and the corner's models, and misses the limit there.
+RMS phase error away from tt. The walk and sideband rows at every corner come from the `signoff run` of
+`.ci/run` in a fresh clone on 2026-12-22, which also ran 32 mismatch samples of the phase bench at tt
+(RMS phase error 0.70 to 0.96 deg). The sideband misses the limit at ss_cold and ss_hot.
 
 ## 4 Design review checks
 
