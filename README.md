@@ -44,8 +44,11 @@ fresh clone on the same day. The figures at the other corners are in the datashe
 | States landed in the walk           | 17 min        | 17             | walk     |
 | Supply power                        | 40 mW max     | 34.8 mW        | walk     |
 | Sideband at 20 MHz offset           | -36 dBc max   | -36.5 dBc      | sideband |
-| Input P1dB (stretch)                | -20 dBm min   | -19.8 dBm      | p1db     |
+| Input P1dB (stretch)                | -20 dBm min   | -19.8 dBm (1)  | p1db     |
 | Noise figure (stretch)              | 12 dB max     | 14.7 dB        | noise    |
+
+(1) This run may predate the last change to the VM unit pair (12 um), and the tt run of the sign-off
+timed out, so this figure is not yet confirmed on the current netlist.
 
 Rows not met or not built yet are listed in signoff/pending, which CI prints.
 

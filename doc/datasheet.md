@@ -39,7 +39,8 @@ The table below gives the specification's rows at the four corners, from the sch
 wire loads and without mismatch. The phase, sparam and gain figures come from `signoff sim` runs of each
 bench at all four corners on 2026-12-22. The walk, p1db, noise and vgacap figures come from `signoff sim`
 runs of those benches on the same day, at the corners given. A dash marks a corner that the bench was not
-run at outside CI.
+run at outside CI. The P1dB figure at tt may come from a run made before the VM unit pair was widened to
+12 um. The other three P1dB corners were run after that change.
 
 | Row                               | Limit        | tt       | ss_cold  | ss_hot   | ff_cold  |
 |-----------------------------------|--------------|----------|----------|----------|----------|
