@@ -33,8 +33,8 @@ XDUT rf_in rf_out ibias
 .control
 set noaskquit
 
-* Gain codes step by altering the tie sources, which keeps each operating point
-* as the start of the next and avoids a reset per code pair.
+* Gain codes step by altering the tie sources, so only the phase code needs a
+* reset and a fresh parse of the deck.
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam ph=$k
   reset
