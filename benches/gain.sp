@@ -3,9 +3,9 @@
 * gain.sp   gain range and phase drift over the gain codes
 * ----------------------------------------------------------------------------
 
-.include spice/gvs_core.spice
 .include spice/gvs_top.spice
-.include benches/lib/code_lines.spice
+.include build/spice/gvs_decoder_held.spice
+.include benches/lib/code_pins.spice
 .param rsupply=0.5
 
 * The direct Newton operating point does not converge on the whole chain, so each
@@ -22,19 +22,13 @@ Vsource source 0 dc 0 ac 1
 Rsource source rf_in 50
 Rload   rf_out 0 50
 
-XDUT rf_in rf_out ibias
-+ i_plus_3 i_plus_2 i_plus_1 i_plus_0 i_minus_3 i_minus_2 i_minus_1 i_minus_0 i_dump_3 i_dump_2
-+ i_dump_1 i_dump_0 q_plus_3 q_plus_2 q_plus_1 q_plus_0 q_minus_3 q_minus_2 q_minus_1 q_minus_0
-+ q_dump_3 q_dump_2 q_dump_1 q_dump_0
-+ g_on_6 g_on_5 g_on_4 g_on_3 g_on_2 g_on_1 g_on_0 g_off_6 g_off_5 g_off_4 g_off_3 g_off_2 g_off_1
-+ g_off_0
-+ vdd 0 gvs_rf
+XDUT rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n ibias vdd 0 gvs_top
 
 .control
 set noaskquit
 
-* Gain codes step by altering the tie sources, so only the phase code needs a
-* reset and a fresh parse of the deck.
+* Gain codes step by altering the tie sources of the g pins, so only the phase
+* code needs a reset and a fresh parse of the deck.
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam ph=$k
   reset
@@ -42,14 +36,16 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let vsupply_dc = v(vsupply)
   set vdd_tie = $&vsupply_dc
   foreach code 0 1 2 3 4 5 6 7
-    foreach j 0 1 2 3 4 5 6
-      let above = $code - $j - 0.5
-      let group_on = (above + abs(above))/(2*abs(above))
-      let tie_on = $vdd_tie*(1 - group_on)
-      let tie_off = $vdd_tie*group_on
-      alter vtie_g_on_$j dc = tie_on
-      alter vtie_g_off_$j dc = tie_off
-    end
+    let code_now = $code
+    let bit_2 = floor(code_now/4)
+    let bit_1 = floor(code_now/2) - 2*bit_2
+    let bit_0 = code_now - 2*floor(code_now/2)
+    let tie_2 = $vdd_tie*(1 - bit_2)
+    let tie_1 = $vdd_tie*(1 - bit_1)
+    let tie_0 = $vdd_tie*(1 - bit_0)
+    alter vtie_g2 dc = tie_2
+    alter vtie_g1 dc = tie_1
+    alter vtie_g0 dc = tie_0
     ac lin 1 2.2g 2.2g
     let s21_re = real(2*v(rf_out))
     let s21_im = imag(2*v(rf_out))

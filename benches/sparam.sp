@@ -3,9 +3,9 @@
 * sparam.sp   band S-parameters and stability
 * ----------------------------------------------------------------------------
 
-.include spice/gvs_core.spice
 .include spice/gvs_top.spice
-.include benches/lib/code_lines.spice
+.include build/spice/gvs_decoder_held.spice
+.include benches/lib/code_pins.spice
 
 * The direct Newton operating point does not converge on the whole chain, so each
 * operating point goes straight to gmin stepping, which gives the same solution in a
@@ -20,13 +20,7 @@ Rref    vdd ibias 1meg
 Vport1  rf_in  0 dc 0 ac 1 portnum 1 z0 50
 Vport2  rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
-XDUT rf_in rf_out ibias
-+ i_plus_3 i_plus_2 i_plus_1 i_plus_0 i_minus_3 i_minus_2 i_minus_1 i_minus_0 i_dump_3 i_dump_2
-+ i_dump_1 i_dump_0 q_plus_3 q_plus_2 q_plus_1 q_plus_0 q_minus_3 q_minus_2 q_minus_1 q_minus_0
-+ q_dump_3 q_dump_2 q_dump_1 q_dump_0
-+ g_on_6 g_on_5 g_on_4 g_on_3 g_on_2 g_on_1 g_on_0 g_off_6 g_off_5 g_off_4 g_off_3 g_off_2 g_off_1
-+ g_off_0
-+ vdd 0 gvs_rf
+XDUT rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n ibias vdd 0 gvs_top
 
 .control
 set noaskquit

@@ -3,7 +3,6 @@
 * vgacap.sp   VGA input capacitance across the gain codes
 * ----------------------------------------------------------------------------
 
-.include spice/gvs_core.spice
 .include benches/lib/code_lines.spice
 .param vga_bias=0.8
 

@@ -30,3 +30,9 @@ build/rtl/gvs_decoder.json build/rtl/gvs_decoder_syn.v &: $(DECODER_SOURCES) bui
 # Kit-cell subcircuit
 build/spice/gvs_decoder.spice: build/rtl/gvs_decoder.json rtl/spice_netlist.py $(DECODER_SPICE)
 	$(PYTHON) rtl/spice_netlist.py $< --cells $(DECODER_SPICE) --output $@
+
+# Held copy for operating-point benches, flops as buffers from D to Q
+decoder: build/spice/gvs_decoder_held.spice
+
+build/spice/gvs_decoder_held.spice: build/rtl/gvs_decoder.json rtl/spice_netlist.py $(DECODER_SPICE)
+	$(PYTHON) rtl/spice_netlist.py $< --cells $(DECODER_SPICE) --hold-flops --output $@

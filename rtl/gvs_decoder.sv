@@ -17,6 +17,9 @@ module gvs_decoder (
   output logic [6:0] g_off
 );
 
+  // Kit delay cells in series on each code bit, about 1.4 ns at ss_cold
+  localparam int DELAY_STAGES = 3;
+
   typedef struct packed {
     logic [3:0] i_plus;
     logic [3:0] i_minus;
@@ -28,12 +31,7 @@ module gvs_decoder (
     logic [6:0] g_off;
   } lines_t;
 
-  // Phase 0, gain code 0
-  localparam lines_t RESET_LINES = {
-    4'b1111, 4'b0000, 4'b0000,
-    4'b0000, 4'b0000, 4'b1111,
-    7'b0000000, 7'b1111111
-  };
+  localparam int LINES = 38;
 
   // ==========================================================================
   // Unit weights
@@ -97,39 +95,66 @@ module gvs_decoder (
     groups = on;
   endfunction
 
-  // ==========================================================================
-  // Decode
-  // ==========================================================================
-
-  lines_t decoded;
-
-  assign {decoded.i_plus, decoded.i_minus, decoded.i_dump} = segments(weight_i(ph));
-  assign {decoded.q_plus, decoded.q_minus, decoded.q_dump} = segments(weight_q(ph));
-  assign decoded.g_on  = groups(g);
-  assign decoded.g_off = ~groups(g);
+  function automatic lines_t decode(input logic [3:0] phase, input logic [2:0] gain);
+    lines_t lines;
+    {lines.i_plus, lines.i_minus, lines.i_dump} = segments(weight_i(phase));
+    {lines.q_plus, lines.q_minus, lines.q_dump} = segments(weight_q(phase));
+    lines.g_on  = groups(gain);
+    lines.g_off = ~groups(gain);
+    decode = lines;
+  endfunction
 
   // ==========================================================================
-  // Storage
+  // Code register
   // ==========================================================================
 
-  lines_t registered;
-  lines_t held;
-  lines_t lines;
+  logic [3:0] phase_code;
+  logic [2:0] gain_code;
 
   always_ff @(posedge load or negedge rst_n)
-    if (!rst_n) registered <= RESET_LINES;
-    else        registered <= decoded;
+    if (!rst_n) {phase_code, gain_code} <= '0;
+    else        {phase_code, gain_code} <= {ph, g};
 
-  // The latches close on the same load edge that updates the registers, so
-  // the flop clock-to-Q must exceed the latch hold time or an outgoing line
-  // releases early.
-  always_latch
-    if (!rst_n)     held <= '0;
-    else if (!load) held <= registered;
+  // ==========================================================================
+  // Delayed copy of the code
+  // ==========================================================================
 
-  // An incoming line asserts from its register at the rising edge, and an
-  // outgoing line stays asserted from its latch until the falling edge.
-  assign lines = registered | held;
+  // The delay cells are instantiated because their Verilog models carry no
+  // delay and synthesis would otherwise drop them as plain buffers.
+  logic [6:0] code_now;
+  logic [6:0] code_late;
+
+  assign code_now = {phase_code, gain_code};
+
+  for (genvar bit_index = 0; bit_index < 7; bit_index++) begin : delay
+    logic [DELAY_STAGES:0] tap;
+    assign tap[0] = code_now[bit_index];
+    for (genvar stage = 0; stage < DELAY_STAGES; stage++) begin : stage_cell
+      (* keep *) sg13g2_dlygate4sd3_1 delay_cell (.A(tap[stage]), .X(tap[stage+1]));
+    end
+    assign code_late[bit_index] = tap[DELAY_STAGES];
+  end
+
+  // ==========================================================================
+  // Decode and line drivers
+  // ==========================================================================
+
+  // Each line is the decode of the new code ORed with the decode of its
+  // delayed copy. A new line asserts on the rising edge of load, and a line it
+  // replaces releases one chain delay later, whatever load does next. The OR
+  // stays a kept gate so that neither decode can mask the other's glitches.
+  lines_t lines_now;
+  lines_t lines_late;
+  lines_t lines;
+
+  assign lines_now  = decode(code_now[6:3], code_now[2:0]);
+  assign lines_late = decode(code_late[6:3], code_late[2:0]);
+
+  for (genvar line = 0; line < LINES; line++) begin : driver
+    logic line_n;
+    (* keep *) sg13g2_nor2_1 merge (.A(lines_now[line]), .B(lines_late[line]), .Y(line_n));
+    (* keep *) sg13g2_inv_8  drive (.A(line_n), .Y(lines[line]));
+  end
 
   // ==========================================================================
   // Outputs

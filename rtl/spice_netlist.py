@@ -13,6 +13,11 @@ SUPPLY_PINS = ("VDD", "VSS")
 EXCLUDED_CELLS = re.compile(r"^sg13g2_(fill|decap|tap|antenna|sighold)")
 TRANSISTOR_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
+# Held netlist: each flop becomes a buffer from D to Q, so the decode logic
+# has an operating point and follows the code pins directly.
+HELD_FLOPS  = re.compile(r"^sg13g2_dfrbpq_\d+$")
+HELD_BUFFER = ("sg13g2_buf_1", {"A": "D", "X": "Q"})
+
 
 class NetlistError(Exception):
     pass
@@ -122,6 +127,25 @@ def name_nets(module, ports):
 # Netlist
 # ----------------------------------------------------------------------------
 
+def hold_flops(module):
+    """Replace every flop of the module by a buffer from D to Q, in place."""
+    buffer_type, pins = HELD_BUFFER
+    replaced = 0
+    for cell in module["cells"].values():
+        if not HELD_FLOPS.match(cell["type"]):
+            continue
+        connections = cell["connections"]
+        missing = [pin for pin in pins.values() if pin not in connections]
+        if missing:
+            raise NetlistError(f"flop {cell['type']} has no pin {', '.join(missing)}")
+        cell["type"] = buffer_type
+        cell["connections"] = {pin: connections[source] for pin, source in pins.items()}
+        replaced += 1
+    if replaced == 0:
+        raise NetlistError("no flop to replace in the held netlist")
+    return replaced
+
+
 def build_netlist(design, top, kit_cells, source):
     if top not in design.get("modules", {}):
         raise NetlistError(f"module {top} is not in the JSON")
@@ -219,12 +243,20 @@ def main():
     parser.add_argument("--top", default="gvs_decoder")
     parser.add_argument("--cells", required=True, help="kit stdcell SPICE file")
     parser.add_argument("--output", required=True)
+    parser.add_argument("--hold-flops", action="store_true",
+                        help="replace each flop by a buffer from D to Q (operating-point benches)")
     arguments = parser.parse_args()
 
     try:
         kit_cells = read_kit_cells(arguments.cells)
         design = json.loads(Path(arguments.json).read_text())
+        if arguments.hold_flops:
+            if arguments.top not in design.get("modules", {}):
+                raise NetlistError(f"module {arguments.top} is not in the JSON")
+            hold_flops(design["modules"][arguments.top])
         text, cells, transistors, counts = build_netlist(design, arguments.top, kit_cells, arguments.json)
+        if arguments.hold_flops:
+            text = text.replace("\n\n.subckt", "\n* Flops held as buffers from D to Q.\n\n.subckt", 1)
     except (OSError, ValueError, KeyError, IndexError, TypeError, NetlistError) as error:
         print(f"spice_netlist.py: error: {error}", file=sys.stderr)
         return 1

@@ -84,6 +84,31 @@ def test_gain_known_answer(worst_state):
     assert result["phase_drift_state"] == 15 - worst_state
 
 
+UNITS_DB = 20 * np.log10(np.array([3, 4, 5, 7, 10, 13, 18, 24]) / 24)
+
+
+@pytest.mark.parametrize("worst_state", [0, 15])
+def test_gain_step_error_known_answer(worst_state):
+    gain_db = np.tile(10 + UNITS_DB, (16, 1))
+    gain_db[worst_state, 2] += 0.7
+    gain_db[15 - worst_state, 5] -= 0.4
+    phase_deg = np.tile(22.5 * np.arange(16)[:, None], (1, 8)).astype(float)
+    result = gain.figures(gain.table(gain_records(polar(gain_db, phase_deg))))
+    assert result["step_error_db"] == pytest.approx(0.7, abs=1e-9)
+    assert result["step_error_state"] == worst_state
+
+
+def test_gain_step_error_swapped_pins():
+    # g2 and g0 swapped exchange codes 1 and 4, and codes 3 and 6
+    order = [0, 4, 2, 6, 1, 5, 3, 7]
+    gain_db = np.tile(10 + UNITS_DB[order], (16, 1))
+    phase_deg = np.zeros((16, 8))
+    result = gain.figures(gain.table(gain_records(polar(gain_db, phase_deg))))
+    expected = abs(UNITS_DB[6] - UNITS_DB[3])
+    assert result["step_error_db"] == pytest.approx(expected, abs=1e-9)
+    assert result["step_error_db"] > 7
+
+
 def test_gain_missing_and_duplicate():
     s21 = polar(np.zeros((16, 8)), np.zeros((16, 8)))
     records = gain_records(s21)

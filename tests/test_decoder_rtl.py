@@ -12,6 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "gvs_decoder.sv"
 TESTBENCH = ROOT / "tests" / "decoder" / "gvs_decoder_map_tb.sv"
+KIT_CELLS = ROOT / "tests" / "decoder" / "kit_cells_delayed.v"
 RUN_LIMIT = 120
 
 
@@ -29,7 +30,7 @@ def test_decoder_map(tmp_path):
 
     # The testbench goes first so that its timescale also covers the RTL
     build = subprocess.run(
-        [iverilog, "-g2012", "-o", str(image), str(TESTBENCH), str(RTL)],
+        [iverilog, "-g2012", "-o", str(image), str(TESTBENCH), str(KIT_CELLS), str(RTL)],
         capture_output=True, text=True, timeout=RUN_LIMIT,
     )
     assert build.returncode == 0, f"iverilog failed:\n{build.stdout}{build.stderr}"

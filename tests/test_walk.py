@@ -274,9 +274,9 @@ def test_missing_cells_names_undefined_leaves(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* empty\n")
     missing = tr.missing_cells(netlist)
-    assert {"gvs_dac", "gvs_vmslice", "ind_q10", "sg13g2_buf_2", "sg13g2_dfrbpq_1"} <= set(missing)
+    assert {"gvs_core", "gvs_tank", "ind_q10", "sg13g2_inv_8", "sg13g2_dfrbpq_1"} <= set(missing)
     assert "gvs_rf" not in missing
-    netlist.write_text(".subckt gvs_dac nbias vss\n+ ti0 ti1\n.ends\n.SUBCKT sg13g2_buf_2 X A VDD VSS\n.ends\n")
+    netlist.write_text(".subckt gvs_core vip vin\n+ vdd vss\n.ends\n.SUBCKT sg13g2_inv_8 Y A VDD VSS\n.ends\n")
     missing_now = tr.missing_cells(netlist)
-    assert "gvs_dac" not in missing_now and "sg13g2_buf_2" not in missing_now
+    assert "gvs_core" not in missing_now and "sg13g2_inv_8" not in missing_now
     assert len(missing_now) == len(missing) - 2

@@ -22,7 +22,7 @@ JOBS_VARIABLE = "GVS_PARALLEL_RUNS"
 DEFAULT_JOBS  = 4
 
 # Levels above the leaf cells, included by every deck
-INCLUDES = ["spice/gvs_core.spice", "spice/gvs_top.spice", "build/spice/gvs_decoder.spice",
+INCLUDES = ["spice/gvs_top.spice", "build/spice/gvs_decoder.spice",
             "benches/lib/top_bench.spice"]
 
 LOG_FAULT = re.compile(r"error|timestep too small|aborted|interrupted|no simulations run",

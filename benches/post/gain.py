@@ -14,6 +14,9 @@ from gvs_measure import peak_to_peak_deg, read_records, worst
 STATES = 16
 CODES  = 8
 
+# VGA units on at each gain code (3 always on, then nested groups)
+UNITS = np.array([3, 4, 5, 7, 10, 13, 18, 24])
+
 
 def table(records):
     """S21 as a states x codes complex array from 's21 state code re im' records."""
@@ -40,12 +43,20 @@ def figures(s21):
     drifts = [peak_to_peak_deg(phase[state]) for state in range(STATES)]
     range_db, range_state = worst(ranges, key="min")
     drift_deg, drift_state = worst(drifts, key="max")
+
+    # Each code's gain below code 7 against 20 log(n/24)
+    steps = gain - gain[:, [CODES - 1]]
+    ideal = 20 * np.log10(UNITS / UNITS[-1])
+    step_errors = np.abs(steps - ideal).max(axis=1)
+    step_error_db, step_error_state = worst(step_errors, key="max")
     return {
         "range_db":          float(range_db),
         "range_state":       range_state,
         "phase_drift_deg":   float(drift_deg),
         "phase_drift_state": drift_state,
         "gain_step_min_db":  float(np.diff(gain, axis=1).min()),
+        "step_error_db":     float(step_error_db),
+        "step_error_state":  step_error_state,
     }
 
 

@@ -96,7 +96,8 @@ module gvs_decoder_map_tb;
     end
   endtask
 
-  // Load one code pair and check the lines during and after the strobe
+  // Load one code pair and check the lines during the release delay, after
+  // it with load still high, and after the strobe
   task automatic load_code(input logic [3:0] code, input logic [2:0] gain, inout logic [37:0] held);
     logic [37:0] want;
     want = expected(code, gain);
@@ -104,8 +105,9 @@ module gvs_decoder_map_tb;
     g  = gain;
     #5 check("no strobe", held);
     load = 1;
-    #5 check("overlap", held | want);
-    #5 load = 0;
+    #0.5 check("overlap", held | want);
+    #2.5 check("load high", want);
+    #2 load = 0;
     #5 check("map", want);
     held = want;
   endtask
@@ -137,19 +139,23 @@ module gvs_decoder_map_tb;
       end
     end
 
-    // Sign change, phase 0 to phase 8 at gain 7
+    // Sign change, phase 0 to phase 8 at gain 7, with load held high
     load_code(4'd0, 3'd7, held);
     ph = 4'd8;
     #5 load = 1;
-    #5 if (i_plus !== 4'b1111 || i_minus !== 4'b1111) begin
+    #0.5 if (i_plus !== 4'b1111 || i_minus !== 4'b1111) begin
       failures++;
-      $display("ERROR sign change: during load i_plus %b i_minus %b", i_plus, i_minus);
+      $display("ERROR sign change: within the release delay i_plus %b i_minus %b", i_plus, i_minus);
     end
-    #5 load = 0;
-    #5 if (i_plus !== 4'b0000 || i_minus !== 4'b1111) begin
+    #2.5 if (i_plus !== 4'b0000 || i_minus !== 4'b1111) begin
       failures++;
-      $display("ERROR sign change: after load i_plus %b i_minus %b", i_plus, i_minus);
+      $display("ERROR sign change: load high, i_plus %b i_minus %b", i_plus, i_minus);
     end
+    #47 if (lines !== expected(4'd8, 3'd7)) begin
+      failures++;
+      $display("ERROR sign change: load high for 50 ns, lines %b", lines);
+    end
+    load = 0;
 
     $display("DECODER MAP FAILURES = %0d", failures);
     $finish;
