@@ -27,25 +27,25 @@ XDUT rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n ibias vdd 0 gvs_top
 .control
 set noaskquit
 
-* Gain codes step by altering the tie sources of the g pins, so only the phase
-* code needs a reset and a fresh parse of the deck.
+* 16 phase states, 8 gain codes each
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam ph=$k
-  reset
-  op
-  let vsupply_dc = v(vsupply)
-  set vdd_tie = $&vsupply_dc
+  let code_now = $k
+  let bit_3 = floor(code_now/8)
+  let bit_2 = floor(code_now/4) - 2*floor(code_now/8)
+  let bit_1 = floor(code_now/2) - 2*floor(code_now/4)
+  let bit_0 = code_now - 2*floor(code_now/2)
+  alter vbit_ph3 dc = bit_3
+  alter vbit_ph2 dc = bit_2
+  alter vbit_ph1 dc = bit_1
+  alter vbit_ph0 dc = bit_0
   foreach code 0 1 2 3 4 5 6 7
     let code_now = $code
     let bit_2 = floor(code_now/4)
-    let bit_1 = floor(code_now/2) - 2*bit_2
+    let bit_1 = floor(code_now/2) - 2*floor(code_now/4)
     let bit_0 = code_now - 2*floor(code_now/2)
-    let tie_2 = $vdd_tie*(1 - bit_2)
-    let tie_1 = $vdd_tie*(1 - bit_1)
-    let tie_0 = $vdd_tie*(1 - bit_0)
-    alter vtie_g2 dc = tie_2
-    alter vtie_g1 dc = tie_1
-    alter vtie_g0 dc = tie_0
+    alter vbit_g2 dc = bit_2
+    alter vbit_g1 dc = bit_1
+    alter vbit_g0 dc = bit_0
     ac lin 1 2.2g 2.2g
     let s21_re = real(2*v(rf_out))
     let s21_im = imag(2*v(rf_out))

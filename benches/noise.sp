@@ -6,7 +6,6 @@
 .include spice/gvs_top.spice
 .include build/spice/gvs_decoder_held.spice
 .include benches/lib/code_pins.spice
-.param g=7
 
 * supply, reference and ports
 Vsupply vsupply 0 {vdd}
@@ -38,8 +37,15 @@ echo "rppd_noise $&onoise_spectrum"
 
 * 16 phase states, device noise of state 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam ph=$k
-  reset
+  let code_now = $k
+  let bit_3 = floor(code_now/8)
+  let bit_2 = floor(code_now/4) - 2*floor(code_now/8)
+  let bit_1 = floor(code_now/2) - 2*floor(code_now/4)
+  let bit_0 = code_now - 2*floor(code_now/2)
+  alter vbit_ph3 dc = bit_3
+  alter vbit_ph2 dc = bit_2
+  alter vbit_ph1 dc = bit_1
+  alter vbit_ph0 dc = bit_0
   noise v(rf_out) vsource lin 1 2.2g 2.2g 1
   if $k eq 0
     print all > noise_devices.txt

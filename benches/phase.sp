@@ -6,7 +6,7 @@
 .include spice/gvs_top.spice
 .include build/spice/gvs_decoder_held.spice
 .include benches/lib/code_pins.spice
-.param g=7 rsupply=0.5
+.param rsupply=0.5
 
 * The direct Newton operating point does not converge on the whole chain, so each
 * operating point goes straight to gmin stepping, which gives the same solution in a
@@ -64,10 +64,17 @@ print margins
 
 * 16 phase states, then again with no supply resistance
 foreach rs 0.5 1e-6
-  alterparam rsupply=$rs
+  alter rsupply = $rs
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    alterparam ph=$k
-    reset
+    let code_now = $k
+    let bit_3 = floor(code_now/8)
+    let bit_2 = floor(code_now/4) - 2*floor(code_now/8)
+    let bit_1 = floor(code_now/2) - 2*floor(code_now/4)
+    let bit_0 = code_now - 2*floor(code_now/2)
+    alter vbit_ph3 dc = bit_3
+    alter vbit_ph2 dc = bit_2
+    alter vbit_ph1 dc = bit_1
+    alter vbit_ph0 dc = bit_0
     ac lin 1 2.2g 2.2g
     let s21_re = real(2*v(rf_out))
     let s21_im = imag(2*v(rf_out))

@@ -29,10 +29,20 @@ set wr_vecnames
 
 * gain codes 7 and 0, 16 phase states each
 foreach code 7 0
-  alterparam g=$code
+  let gain_bit = floor($code/7)
+  alter vbit_g2 dc = gain_bit
+  alter vbit_g1 dc = gain_bit
+  alter vbit_g0 dc = gain_bit
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    alterparam ph=$k
-    reset
+    let code_now = $k
+    let bit_3 = floor(code_now/8)
+    let bit_2 = floor(code_now/4) - 2*floor(code_now/8)
+    let bit_1 = floor(code_now/2) - 2*floor(code_now/4)
+    let bit_0 = code_now - 2*floor(code_now/2)
+    alter vbit_ph3 dc = bit_3
+    alter vbit_ph2 dc = bit_2
+    alter vbit_ph1 dc = bit_1
+    alter vbit_ph0 dc = bit_0
     sp lin 7 2.0g 2.3g
     wrdata band_g{$code}_p{$k}.txt S_1_1 S_1_2 S_2_1 S_2_2
     sp dec 20 0.1g 20g

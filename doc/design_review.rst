@@ -61,11 +61,10 @@ called a block bench.
      - moderate
      - At ss_cold a sign or dump change (code 2 to 10) releases the outgoing switches before the incoming
        ones conduct, so the unit drains are pulled low for about 0.9 ns and the tank common mode kicks.
-     - The decoder makes before it breaks: new lines assert on the rising edge of load, and the lines
-       they replace release on its falling edge.
-     - walk prints the lowest unit tail voltage and the tank common-mode peak during a 2 to 10 step
-       (0.36 V and 32 mV at tt, 0.18 V and 52 mV at ss_hot). The overlap check of the logic bench comes
-       with that bench.
+     - The decoder makes before it breaks. New lines assert on the rising edge of load, and the lines
+       they replace release a kit-cell delay later (DR-11).
+     - walk prints the lowest unit tail voltage and the tank common-mode peak during the 2 to 10 step and
+       the 0 to 8 step, and the lowest tail voltage is a row of the project's configuration (DR-14).
    * - DR-6
      - serious
      - A two-switch VGA unit only steers its tail, so at code 0 most pairs carry no current, the VM tank
@@ -77,7 +76,8 @@ called a block bench.
    * - DR-7
      - serious
      - Carrying the decoder through a 21-level p1db ladder takes 23 to 53 minutes a run.
-     - p1db holds its codes with tied kit inverters and uses a small-signal reference and six levels.
+     - p1db holds its codes on gvs_top's pins through the decoder with its flops held (DR-12), and uses
+       a small-signal reference and six levels.
        Transients use a 20 ps maximum step and save only the nodes that they measure. A bench that would
        run over 8 minutes splits its states into parallel single-thread runs.
      - The wall time of each transient bench is recorded in the datasheet, section 5. A sideband state
@@ -101,3 +101,57 @@ called a block bench.
      - With w R C at 0.995 the hybrid alone costs 4.37 deg at ff_cold and 4.41 deg at ss_hot.
      - w R C is centred at 1.010 at tt (100.15 ohm and 729.5 fF).
      - phase at every corner. The model's per-corner hybrid term comes with the model.
+   * - DR-11
+     - serious
+     - The lines replaced by a code change released on the falling edge of load, so for as long as
+       load stayed high both signs of every changed unit conducted and the output was nulled (1 ns in
+       the walk, 50 ns at a 10 MHz strobe with 50 % duty, without end if load idles high).
+     - Each line is the decode of the registered code ORed with the decode of a copy of the code
+       delayed by three kept sg13g2_dlygate4sd3_1 cells, so a replaced line releases that delay after
+       the same rising edge, whatever load does next.
+     - walk steps 0 to 8 with load held high for 50 ns and checks, 10 ns after the edge, that the output
+       lands on state 8 (row hold_landed). The mapping testbench in Icarus checks the overlap with
+       timed stand-ins of the kept cells.
+   * - DR-12
+     - serious
+     - The AC benches drove the control lines from their own table, so a reversed gain bus or swapped
+       segment lines in gvs_top passed every AC row.
+     - The AC benches and p1db carry the synthesised decoder with each flop replaced by a kit buffer
+       from D to Q (built from the mapped netlist by make) and tie gvs_top's own ph and g pins.
+     - phase, sparam, gain, noise and p1db through gvs_top's own decoder pins at every corner.
+   * - DR-13
+     - serious
+     - CI in a fresh clone took 6946 s against the 7200 s at which a landing is refused, three quarters
+       of it in the sideband bench.
+     - A smaller decoder (DR-16), AC benches that step their codes with alter instead of a fresh parse,
+       and transient runs sized to the cores.
+     - CI's wall time is recorded in the README, and each transient bench's CPU time per run in the
+       datasheet, section 5.
+   * - DR-14
+     - serious
+     - A 5-unit line carries about 0.18 pF of switch gates. With an OR2_1 driver its edge takes 1.1 ns
+       at ss_cold, longer than one delay cell, so the outgoing gate would leave the rail before the
+       incoming one conducts and DR-5 returns.
+     - Every line is driven by a NOR2 and an sg13g2_inv_8 (about 0.2 ns edges, 0.44 ns to 93 % at
+       ss_cold into 0.18 pF), and the release delay is three delay cells (about 1.4 ns at ss_cold).
+     - walk prints, for the 2 to 10 and 0 to 8 steps, the time from the load edge to the last new line
+       reaching 93 % of vdd and to the first replaced line leaving it (row release_ratio, at least
+       1.5), and the lowest tail voltage of the changed units (row step_tail_min, at least 0.15 V), at
+       every corner. The flow bench counts the delay cells once the flow is built.
+   * - DR-15
+     - serious
+     - With g2 and g0 swapped at the decoder instance, codes 1 and 4 and codes 3 and 6 exchange while
+       range, drift, walk and sideband all pass.
+     - As DR-12, the gain bench drives gvs_top's g pins through the held decoder.
+     - gain prints the largest error of a code's step from code 7 against 20 log(n/24) (row
+       gain_step_error, at most 1 dB). A swapped pair moves it by more than 7 dB.
+   * - DR-16
+     - serious
+     - The decoder carried about 2500 transistors (38 flops, 38 latches and 28 OR gates), and each
+       costs about 23 ms per 20 ns of transient at a 20 ps step, so the sideband alone overran its
+       CPU budget.
+     - The decoder registers only the 7 code bits and decodes the lines from them, with the delayed
+       copy of DR-11 (1050 transistors). A maximum step above 20 ps is taken only where a recorded
+       comparison with a 5 ps reference allows it.
+     - The synthesis log gives the cell count. The step comparison is recorded in the datasheet,
+       section 5.

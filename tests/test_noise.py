@@ -150,14 +150,27 @@ def write_run(folder, states=16, worst_total=3.0):
     (folder / "noise_devices.txt").write_text((CASES / "noise_devices_divider.txt").read_text())
 
 
+DIVIDER_BLOCKS = [("source", "rsource"), ("poly", "xr1."), ("load", "xload.")]
+
+
 def test_main_prints_worst(tmp_path, monkeypatch, capsys):
     write_run(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(noise, "BLOCKS", DIVIDER_BLOCKS)
     noise.main()
     printed = capsys.readouterr().out
     assert f"nf_db = {10 * math.log10(9.0):.3f}" in printed
     assert "noise_share_source_pct = 50." in printed
+
+
+def test_main_unclaimed_devices_fail(tmp_path, monkeypatch):
+    write_run(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(noise, "BLOCKS", DIVIDER_BLOCKS[:2])
+    with pytest.raises(SystemExit, match="no block claims"):
+        noise.main()
 
 
 def test_main_missing_state_fails(tmp_path, monkeypatch):

@@ -211,6 +211,11 @@ def test_chunks_reach_every_state_from_its_neighbour():
     plans = walk_run.chunks()
     counted = [role for loads in plans.values() for *_, role in loads if isinstance(role, int)]
     assert sorted(counted) == list(range(17))
+    hold = plans.pop("hold")
+    assert [(phase, gain, role) for phase, gain, role in hold] == [(0, 7, "reference"),
+                                                                   (8, 7, "hold")]
+    assert walk_run.HOLD_HIGH >= 50e-9
+    assert walk_run.HOLD_SETTLE + walk_run.WINDOW < walk_run.HOLD_HIGH
     for loads in plans.values():
         for phase, gain, role in loads:
             if isinstance(role, int):
@@ -280,3 +285,73 @@ def test_missing_cells_names_undefined_leaves(tmp_path):
     missing_now = tr.missing_cells(netlist)
     assert "gvs_core" not in missing_now and "sg13g2_inv_8" not in missing_now
     assert len(missing_now) == len(missing) - 2
+
+
+# ----------------------------------------------------------------------------
+# Make-before-break timing and the held-load change
+# ----------------------------------------------------------------------------
+
+def test_changed_lines_of_sign_steps():
+    incoming, outgoing = walk.changed_lines(0, 8)
+    assert incoming == ["i_minus_0", "i_minus_1", "i_minus_2", "i_minus_3"]
+    assert outgoing == ["i_plus_0", "i_plus_1", "i_plus_2", "i_plus_3"]
+    assert walk.changed_lines(8, 0) == (outgoing, incoming)
+    incoming, outgoing = walk.changed_lines(2, 10)
+    assert incoming == ["i_minus_0", "i_minus_1", "q_minus_0", "q_minus_1"]
+    assert walk.changed_lines(5, 5) == ([], [])
+
+
+def _ramp(t, start, stop, rising, vdd=1.2):
+    fraction = np.clip((t - start) / (stop - start), 0.0, 1.0)
+    return vdd * (fraction if rising else 1.0 - fraction)
+
+
+def test_release_timing_known_answer():
+    t = np.linspace(0.0, 10e-9, 10001)
+    edge = 1e-9
+    fast_in, slow_in = _ramp(t, 1.2e-9, 1.7e-9, True), _ramp(t, 1.2e-9, 2.2e-9, True)
+    early_out, late_out = _ramp(t, 3.0e-9, 3.5e-9, False), _ramp(t, 4.0e-9, 4.5e-9, False)
+    arrive, release, ratio = walk.release_timing(t, [fast_in, slow_in], [late_out, early_out],
+                                                 1.2, edge)
+    assert arrive == pytest.approx(1.13e-9, rel=1e-3)
+    assert release == pytest.approx(2.035e-9, rel=1e-3)
+    assert ratio == pytest.approx(2.035 / 1.13, rel=1e-3)
+    swapped = walk.release_timing(t, [slow_in, fast_in], [early_out, late_out], 1.2, edge)
+    assert swapped == pytest.approx((arrive, release, ratio))
+
+
+def test_release_timing_held_line_and_bad_input():
+    t = np.linspace(0.0, 10e-9, 1001)
+    rising = _ramp(t, 1.2e-9, 1.7e-9, True)
+    held = np.full_like(t, 1.2)
+    arrive, release, ratio = walk.release_timing(t, [rising], [held], 1.2, 1e-9)
+    assert release == math.inf and ratio == math.inf
+    with pytest.raises(ValueError):
+        walk.release_timing(t, [np.zeros_like(t)], [held], 1.2, 1e-9)
+    with pytest.raises(ValueError):
+        walk.release_timing(t, [], [held], 1.2, 1e-9)
+    with pytest.raises(ValueError):
+        walk.release_timing(t, [rising[:-1]], [held], 1.2, 1e-9)
+    garbled = rising.copy()
+    garbled[500] = np.nan
+    with pytest.raises(ValueError):
+        walk.release_timing(t, [garbled], [held], 1.2, 1e-9)
+
+
+def test_phasor_offset_known_answer():
+    phase, gain = walk.phasor_offset(2.0 * np.exp(1j * np.radians(30.0)), 1.0)
+    assert phase == pytest.approx(30.0) and gain == pytest.approx(6.0206, abs=1e-4)
+    phase, gain = walk.phasor_offset(1.0, 2.0 * np.exp(1j * np.radians(30.0)))
+    assert phase == pytest.approx(-30.0) and gain == pytest.approx(-6.0206, abs=1e-4)
+    with pytest.raises(ValueError):
+        walk.phasor_offset(0.0, 1.0)
+
+
+def test_run_decks_times_and_failures(tmp_path):
+    good = "* rc\nV1 a 0 1\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 1n 10n\n.endc\n.end\n"
+    bad = "* broken\n.include no_such_file.spice\nV1 a 0 1\n.control\ntran 1n 10n\n.endc\n.end\n"
+    times = tr.run_decks({"good": good}, tmp_path, 1)
+    wall, cpu = times["good"]
+    assert wall > 0.0 and 0.0 <= cpu
+    with pytest.raises(RuntimeError, match="broken_run"):
+        tr.run_decks({"broken_run": bad}, tmp_path, 1)

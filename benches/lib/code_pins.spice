@@ -2,30 +2,39 @@
 * code_pins.spice   code pins of gvs_top held by tied kit inverters
 * ----------------------------------------------------------------------------
 
-* The codes ph (0 to 15) and g (0 to 7) are parameters, so alterparam and reset
-* step them. Each inverter input is tied to vdd or vss through a DC source. The
-* including deck also includes the decoder with its flops held as buffers, so
-* the levels pass through gvs_top's own wiring and the decode logic.
+* Each code bit is a 0 or 1 V source (vbit_ph3 to vbit_g0) that sets its
+* inverter's input to vss or vdd, so a deck steps the codes with alter and
+* keeps its parse and its mismatch draw. The parameters ph and g give the
+* codes at the start. The including deck also includes the decoder with its
+* flops held as buffers, so the levels pass through gvs_top's own wiring and
+* the decode logic.
 
 .param ph=0 g=7
 .func code_bit(code, position) {floor(code/pow(2, position)) - 2*floor(code/pow(2, position + 1))}
 
 * phase code
-Vtie_ph3   tie_ph3   0 {vdd*(1-code_bit(ph, 3))}
+Vbit_ph3   bit_ph3   0 {code_bit(ph, 3)}
+Btie_ph3   tie_ph3   0 v = {vdd}*(1 - v(bit_ph3))
 Xtie_ph3   ph3   tie_ph3   vdd 0 sg13g2_inv_1
-Vtie_ph2   tie_ph2   0 {vdd*(1-code_bit(ph, 2))}
+Vbit_ph2   bit_ph2   0 {code_bit(ph, 2)}
+Btie_ph2   tie_ph2   0 v = {vdd}*(1 - v(bit_ph2))
 Xtie_ph2   ph2   tie_ph2   vdd 0 sg13g2_inv_1
-Vtie_ph1   tie_ph1   0 {vdd*(1-code_bit(ph, 1))}
+Vbit_ph1   bit_ph1   0 {code_bit(ph, 1)}
+Btie_ph1   tie_ph1   0 v = {vdd}*(1 - v(bit_ph1))
 Xtie_ph1   ph1   tie_ph1   vdd 0 sg13g2_inv_1
-Vtie_ph0   tie_ph0   0 {vdd*(1-code_bit(ph, 0))}
+Vbit_ph0   bit_ph0   0 {code_bit(ph, 0)}
+Btie_ph0   tie_ph0   0 v = {vdd}*(1 - v(bit_ph0))
 Xtie_ph0   ph0   tie_ph0   vdd 0 sg13g2_inv_1
 
 * gain code
-Vtie_g2    tie_g2    0 {vdd*(1-code_bit(g, 2))}
+Vbit_g2    bit_g2    0 {code_bit(g, 2)}
+Btie_g2    tie_g2    0 v = {vdd}*(1 - v(bit_g2))
 Xtie_g2    g2    tie_g2    vdd 0 sg13g2_inv_1
-Vtie_g1    tie_g1    0 {vdd*(1-code_bit(g, 1))}
+Vbit_g1    bit_g1    0 {code_bit(g, 1)}
+Btie_g1    tie_g1    0 v = {vdd}*(1 - v(bit_g1))
 Xtie_g1    g1    tie_g1    vdd 0 sg13g2_inv_1
-Vtie_g0    tie_g0    0 {vdd*(1-code_bit(g, 0))}
+Vbit_g0    bit_g0    0 {code_bit(g, 0)}
+Btie_g0    tie_g0    0 v = {vdd}*(1 - v(bit_g0))
 Xtie_g0    g0    tie_g0    vdd 0 sg13g2_inv_1
 
 * strobe low, reset released

@@ -121,14 +121,18 @@ def code_bits(value, width):
 def input_sources(reset_release, loads, load_high, code_changes):
     """V sources for rst_n, load, ph3..ph0 and g2..g0.
 
-    loads are rising-edge times. code_changes is a list of (time, phase, gain),
-    the first at time 0 giving the starting codes.
+    loads are rising-edge times and load_high the high time of every load, or
+    a list with one high time per load. code_changes is a list of (time,
+    phase, gain), the first at time 0 giving the starting codes.
     """
     if not code_changes or code_changes[0][0] != 0.0:
         raise ValueError("the first code change must be at time 0")
+    highs = list(load_high) if isinstance(load_high, (list, tuple)) else [load_high] * len(loads)
+    if len(highs) != len(loads):
+        raise ValueError(f"{len(highs)} high times for {len(loads)} loads")
     sources = {"rst_n": pwl(0, [(reset_release, 1)]),
-               "load": pwl(0, [edge for rise in loads
-                               for edge in ((rise, 1), (rise + load_high, 0))])}
+               "load": pwl(0, [edge for rise, high in zip(loads, highs)
+                               for edge in ((rise, 1), (rise + high, 0))])}
     first = code_changes[0]
     for name, width, field in (("ph", 4, 1), ("g", 3, 2)):
         start = code_bits(first[field], width)
@@ -144,7 +148,8 @@ def input_sources(reset_release, loads, load_high, code_changes):
 # Decks
 # ----------------------------------------------------------------------------
 
-def transient_deck(title, header, netlist, sources, stop, output, vectors, ripple=0.0):
+def transient_deck(title, header, netlist, sources, stop, output, vectors, ripple=0.0,
+                    max_step=MAX_STEP):
     """Deck of the whole circuit that writes vectors to output with wrdata."""
     includes = "\n".join(f".include {ROOT / relative}" for relative in INCLUDES[:-1])
     saves = " ".join(vectors[1:] if vectors[0] == "time" else vectors)
@@ -170,7 +175,7 @@ set noaskquit
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-tran 10p {stop:.12g} 0 {MAX_STEP:.6g}
+tran 10p {stop:.12g} 0 {max_step:.6g}
 wrdata {output} {saves}
 .endc
 .end
@@ -190,19 +195,23 @@ def log_faults(log_path):
 
 
 def _run_one(deck_path):
+    """Exit code, wall seconds and CPU seconds of one ngspice run."""
     log_path = deck_path.with_suffix(".log")
     start = time.monotonic()
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
-                                stdout=log, stderr=subprocess.STDOUT, check=False)
-    return result.returncode, time.monotonic() - start
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, time.monotonic() - start, usage.ru_utime + usage.ru_stime
 
 
 def run_decks(decks, folder, jobs):
     """Write and run each deck (name to text) in folder, at most jobs at once.
 
-    Returns the wall time of each run in seconds. Raises RuntimeError naming
-    every run that returned non-zero or logged an error.
+    Returns the wall and CPU time of each run in seconds, as (wall, cpu).
+    Raises RuntimeError naming every run that returned non-zero or logged an
+    error.
     """
     folder = Path(folder)
     paths = {}
@@ -214,11 +223,11 @@ def run_decks(decks, folder, jobs):
         results = dict(zip(paths, pool.map(_run_one, paths.values())))
 
     failures = []
-    for name, (code, _) in results.items():
+    for name, (code, _, _) in results.items():
         faults = log_faults(paths[name].with_suffix(".log"))
         if code != 0 or faults:
             shown = "; ".join(faults[:3]) or "no message"
             failures.append(f"{name}: ngspice exit {code}, {shown}")
     if failures:
         raise RuntimeError("simulation failed: " + " | ".join(failures))
-    return {name: seconds for name, (_, seconds) in results.items()}
+    return {name: (wall, cpu) for name, (_, wall, cpu) in results.items()}

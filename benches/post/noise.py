@@ -16,23 +16,25 @@ KELVIN    = 273.15
 # Limits
 RPPD_TOLERANCE    = 0.05     # lone rppd noise against 4kTR, as a ratio of densities
 BALANCE_TOLERANCE = 0.01     # device totals against the simulator's own sum
+OTHER_LIMIT_PCT   = 1.0      # share of devices that no block claims
 
-# Blocks of gvs_rf by instance path, first match wins
+# Blocks of gvs_top by instance path, first match wins
 BLOCKS = [
-    ("input_match",      "xdut.xcin."),
-    ("input_match",      "xdut.xlin."),
-    ("hybrid",           "xdut.xhyb."),
-    ("baluns",           "xdut.xbal"),
-    ("couplers",         "xdut.xacc"),
-    ("gain_stages",      "xdut.xgain"),
-    ("vector_modulator", "xdut.xcore.xi"),
-    ("vector_modulator", "xdut.xcore.xq"),
-    ("vector_modulator", "xdut.xcore.xdac."),
-    ("vga",              "xdut.xcore.xv"),
-    ("tanks",            "xdut.xtank"),
-    ("output_buffer",    "xdut.xout."),
-    ("bias",             "xdut.xbias."),
-    ("decap",            "xdut.xdecap."),
+    ("input_match",      "xdut.xrf.xcin."),
+    ("input_match",      "xdut.xrf.xlin."),
+    ("hybrid",           "xdut.xrf.xhyb."),
+    ("baluns",           "xdut.xrf.xbal"),
+    ("couplers",         "xdut.xrf.xacc"),
+    ("gain_stages",      "xdut.xrf.xgain"),
+    ("vector_modulator", "xdut.xrf.xcore.xi"),
+    ("vector_modulator", "xdut.xrf.xcore.xq"),
+    ("vector_modulator", "xdut.xrf.xcore.xdac."),
+    ("vga",              "xdut.xrf.xcore.xv"),
+    ("tanks",            "xdut.xrf.xtank"),
+    ("output_buffer",    "xdut.xrf.xout."),
+    ("bias",             "xdut.xrf.xbias."),
+    ("decap",            "xdut.xrf.xdecap."),
+    ("decoder",          "xdut.xdec."),
     ("source",           "rsource"),
     ("bench",            "rsupply"),
     ("bench",            "rref"),
@@ -101,10 +103,10 @@ def read_device_noise(path):
     return totals, total
 
 
-def block_shares(path, blocks=BLOCKS):
-    """Percent of the output noise from each block of BLOCKS, plus 'other'."""
+def block_shares(path, blocks=None):
+    """Percent of the output noise from each block (default BLOCKS), plus 'other'."""
     totals, _ = read_device_noise(path)
-    return gm.noise_shares(totals, blocks)
+    return gm.noise_shares(totals, BLOCKS if blocks is None else blocks)
 
 
 # ----------------------------------------------------------------------------
@@ -181,6 +183,9 @@ def main():
 
         # block shares, state 0
         shares = block_shares(folder / "noise_devices.txt")
+        if shares["other"] > OTHER_LIMIT_PCT:
+            raise ValueError(f"{shares['other']:.1f} % of the output noise comes from devices "
+                             "that no block claims, so the block paths are out of date")
     except ValueError as error:
         sys.exit(f"noise: {error}")
     for label, share in shares.items():

@@ -91,6 +91,20 @@ def changed_tails(code_from, code_to):
     return nodes
 
 
+def changed_lines(code_from, code_to):
+    """Control lines that a phase step asserts and releases, as (incoming, outgoing)."""
+    incoming, outgoing = set(), set()
+    for half, before, after in zip("iq", weights(code_from), weights(code_to)):
+        pairs = zip(unit_lines(before), unit_lines(after), range(13))
+        for old, new, unit in pairs:
+            if old != new:
+                segment = next(number for number, threshold in enumerate(THRESHOLDS)
+                               if unit < threshold)
+                incoming.add(f"{half}_{new}_{segment}")
+                outgoing.add(f"{half}_{old}_{segment}")
+    return sorted(incoming), sorted(outgoing)
+
+
 # ----------------------------------------------------------------------------
 # Window measures
 # ----------------------------------------------------------------------------
@@ -135,6 +149,64 @@ def step_extremes(t, tails, common_mode, reference, step):
     tail_min = min(float(np.min(array[during])) for array in tail_arrays)
     deviation = 1e3 * float(np.max(np.abs(common[during] - baseline)))
     return tail_min, deviation
+
+
+def crossing_time(t, x, level, after, rising):
+    """First time after 'after' at which x crosses level in the given direction."""
+    time, (values,) = _grid(t, x)
+    if not math.isfinite(level) or not math.isfinite(after):
+        raise ValueError("level and start time must be finite")
+    index = np.nonzero(time >= after)[0]
+    if index.size < 2:
+        raise ValueError(f"no samples after {after!r}")
+    time, values = time[index], values[index]
+    side = values >= level if rising else values <= level
+    if side[0]:
+        raise ValueError(f"the signal is already past {level!r} at {after!r}")
+    first = int(np.argmax(side))
+    if not side[first]:
+        raise ValueError(f"the signal never crosses {level!r} after {after!r}")
+    t0, t1 = time[first - 1], time[first]
+    v0, v1 = values[first - 1], values[first]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def release_timing(t, incoming, outgoing, vdd, edge):
+    """Make-before-break timing of a code step, all times from the load edge.
+
+    incoming and outgoing are the voltages of the lines that the step
+    asserts and releases. Returns (arrive, release, ratio): the time by which
+    the last incoming line reaches 93 % of vdd, the time at which the first
+    outgoing line falls below 93 % of vdd (infinite if none falls in the
+    data), and release over arrive.
+    """
+    if not incoming or not outgoing:
+        raise ValueError("a step needs incoming and outgoing lines")
+    if not math.isfinite(vdd) or vdd <= 0.0:
+        raise ValueError(f"vdd must be finite and positive, got {vdd!r}")
+    level = 0.93 * vdd
+    arrive = max(crossing_time(t, line, level, edge, True) for line in incoming) - edge
+    releases = []
+    for line in outgoing:
+        try:
+            releases.append(crossing_time(t, line, level, edge, False) - edge)
+        except ValueError as error:
+            if "never crosses" not in str(error):
+                raise
+            releases.append(math.inf)
+    release = min(releases)
+    if arrive <= 0.0:
+        raise ValueError("an incoming line arrived before the load edge")
+    return arrive, release, release / arrive
+
+
+def phasor_offset(phasor, reference):
+    """Phase (deg) and gain (dB) of a phasor against a reference phasor."""
+    values = np.asarray([phasor, reference], dtype=complex)
+    if not np.all(np.isfinite(values)) or np.any(values == 0.0):
+        raise ValueError("phasors must be finite and non-zero")
+    ratio = values[0] / values[1]
+    return float(np.degrees(np.angle(ratio))), float(20.0 * np.log10(np.abs(ratio)))
 
 
 # ----------------------------------------------------------------------------

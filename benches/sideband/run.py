@@ -24,13 +24,18 @@ STOP          = WINDOW_START + sideband.PERIOD + 0.1e-9
 PHASE_STATES = 16
 GAIN_CODE    = 7
 
+# State 0 at ss_cold read -35.81 dBc with a 5 ps step, -35.66 at 20 ps, -35.57
+# at 30 ps and -35.45 at 40 ps, so 30 ps keeps within 0.3 dB of the reference.
+MAX_STEP = 30e-12
+
 
 def state_deck(phase, header, netlist):
     rises = [FIRST_LOAD + index * STROBE_PERIOD
              for index in range(int((STOP - FIRST_LOAD) // STROBE_PERIOD) + 1)]
     sources = tr.input_sources(RESET_RELEASE, rises, LOAD_HIGH, [(0.0, phase, GAIN_CODE)])
     return tr.transient_deck(f"sideband phase {phase}", header, netlist, sources, STOP,
-                             f"sideband{phase}.txt", ["time", "v(rf_out)"], ripple=RIPPLE)
+                             f"sideband{phase}.txt", ["time", "v(rf_out)"], ripple=RIPPLE,
+                             max_step=MAX_STEP)
 
 
 def main():
@@ -42,7 +47,7 @@ def main():
 
     decks = {f"sideband{phase}": state_deck(phase, header, netlist)
              for phase in range(PHASE_STATES)}
-    walls = tr.run_decks(decks, folder, jobs)
+    times = tr.run_decks(decks, folder, jobs)
 
     values = []
     print("# state sideband_dbc side")
@@ -50,8 +55,8 @@ def main():
         dbc, side = sideband.state_sideband(folder / f"sideband{phase}.txt", WINDOW_START)
         values.append(dbc)
         print(f"state {phase} {dbc:.2f} {side:+d}")
-    for name, seconds in walls.items():
-        print(f"wall_s {name} {seconds:.1f}")
+    for name, (wall, cpu) in times.items():
+        print(f"run_s {name} wall {wall:.1f} cpu {cpu:.1f}")
     worst, _ = sideband.worst_state(values)
     print(f"sideband_dbc = {worst:.4g}")
 

@@ -29,8 +29,16 @@ CHUNK_FIRST = [0, 4, 8, 12]
 STEP_FROM   = 2
 STEP_TO     = 10
 
+# A sign change with load left high, checked well before load falls. The
+# check waits for the output tanks to ring down after the 180 deg change.
+HOLD_FROM   = 0
+HOLD_TO     = 8
+HOLD_HIGH   = 50e-9
+HOLD_SETTLE = 10e-9
+
 CORE = "xdut.xrf.xcore"
 TANK = ["v(xdut.xrf.t1p)", "v(xdut.xrf.t1n)"]
+LINE = "xdut"
 
 
 # ----------------------------------------------------------------------------
@@ -43,7 +51,8 @@ def chunks():
     Every run starts from reset. A run after the first loads the state before
     its own first state, so each counted state is reached by a real load from
     its neighbour in the walk. The first run ends with the step of the tail
-    check. Roles are a state index, 'preload', 'reference' or 'step'.
+    check, and a run of its own holds load high through a sign change. Roles
+    are a state index, 'preload', 'reference', 'step' or 'hold'.
     """
     plans = {}
     bounds = CHUNK_FIRST + [len(STATES)]
@@ -55,6 +64,7 @@ def chunks():
         if number == 0:
             loads += [(STEP_FROM, 7, "reference"), (STEP_TO, 7, "step")]
         plans[f"walk{number}"] = loads
+    plans["hold"] = [(HOLD_FROM, 7, "reference"), (HOLD_TO, 7, "hold")]
     return plans
 
 
@@ -64,11 +74,25 @@ def load_times(count):
 
 def chunk_deck(name, loads, header, netlist, vectors):
     rises = load_times(len(loads))
+    highs = [HOLD_HIGH if role == "hold" else LOAD_HIGH for *_, role in loads]
     changes = [(0.0, loads[0][0], loads[0][1])]
     changes += [(rise + CODE_DELAY, phase, gain) for rise, (phase, gain, _) in zip(rises, loads[1:])]
-    sources = tr.input_sources(RESET_RELEASE, rises, LOAD_HIGH, changes)
-    stop = rises[-1] + SETTLE + WINDOW + 0.1e-9
+    sources = tr.input_sources(RESET_RELEASE, rises, highs, changes)
+    stop = rises[-1] + settle_time(loads[-1][2]) + WINDOW + 0.1e-9
     return tr.transient_deck(f"walk {name}", header, netlist, sources, stop, f"{name}.txt", vectors)
+
+
+def settle_time(role):
+    return HOLD_SETTLE if role == "hold" else SETTLE
+
+
+def step_codes(loads):
+    """Phase codes of the change that a chunk checks, or None."""
+    roles = [role for *_, role in loads]
+    for role in ("step", "hold"):
+        if role in roles:
+            return loads[roles.index(role) - 1][0], loads[roles.index(role)][0]
+    return None
 
 
 # ----------------------------------------------------------------------------
@@ -88,28 +112,35 @@ def main():
     jobs = tr.parallel_jobs()
 
     # Decks
-    step_tails = walk.changed_tails(STEP_FROM, STEP_TO)
-    tail_vectors = [f"v({CORE}.{node})" for node in step_tails]
     plans = chunks()
+    probes = {}
     vectors = {}
     decks = {}
     for name, loads in plans.items():
         vectors[name] = ["time", "v(rf_out)", "i(vsupply)"]
-        if any(role == "step" for *_, role in loads):
-            vectors[name] += TANK + tail_vectors
+        codes = step_codes(loads)
+        if codes:
+            incoming, outgoing = walk.changed_lines(*codes)
+            probes[name] = {
+                "tails": [f"v({CORE}.{node})" for node in walk.changed_tails(*codes)],
+                "incoming": [f"v({LINE}.{line})" for line in incoming],
+                "outgoing": [f"v({LINE}.{line})" for line in outgoing]}
+            vectors[name] += TANK + [vector for group in probes[name].values()
+                                     for vector in group]
         decks[name] = chunk_deck(name, loads, header, netlist, vectors[name])
 
-    walls = tr.run_decks(decks, folder, jobs)
+    times = tr.run_decks(decks, folder, jobs)
 
-    # Phasor and power of every load
+    # Phasor and power of every load, extremes and timing of the two changes
     phasors = [None] * len(STATES)
     powers = [None] * len(STATES)
-    step = None
+    changes = {}
+    hold_phasor = None
     for name, loads in plans.items():
         data = gm.read_wrdata(folder / f"{name}.txt", vectors[name])
         time = data["time"]
         for rise, (_, _, role) in zip(load_times(len(loads)), loads):
-            start = rise + SETTLE
+            start = rise + settle_time(role)
             if isinstance(role, int):
                 phasors[role] = gm.dft_bin(time, data["v(rf_out)"], tr.CARRIER_HZ,
                                            start, start + WINDOW)
@@ -117,13 +148,24 @@ def main():
                                                     start, start + WINDOW)
             elif role == "reference":
                 reference = (start, start + WINDOW)
-            elif role == "step":
+            elif role in ("step", "hold"):
                 common = 0.5 * (data[TANK[0]] + data[TANK[1]])
-                tails = [data[vector] for vector in tail_vectors]
-                step = walk.step_extremes(time, tails, common, reference,
-                                          (rise, start + WINDOW))
-    if None in phasors or step is None:
-        raise RuntimeError("a state or the step was not simulated")
+                tails = [data[vector] for vector in probes[name]["tails"]]
+                extremes = walk.step_extremes(time, tails, common, reference,
+                                              (rise, start + WINDOW))
+                edge = rise + 0.5 * tr.EDGE
+                timing = walk.release_timing(
+                    time, [data[vector] for vector in probes[name]["incoming"]],
+                    [data[vector] for vector in probes[name]["outgoing"]], vdd, edge)
+                changes[role] = (*extremes, *timing)
+                if role == "hold":
+                    hold_phasor = gm.dft_bin(time, data["v(rf_out)"], tr.CARRIER_HZ,
+                                             start, start + WINDOW)
+    if None in phasors or hold_phasor is None or set(changes) != {"step", "hold"}:
+        raise RuntimeError("a state or a change was not simulated")
+    hold_phase, hold_gain = walk.phasor_offset(hold_phasor, phasors[HOLD_TO])
+    hold_landed = (abs(hold_phase) <= walk.PHASE_WINDOW_DEG
+                   and abs(hold_gain) <= walk.GAIN_WINDOW_DB)
 
     # Report
     errors, gains, landed = walk.classify_walk(phasors, tr.RF_EMF)
@@ -131,14 +173,25 @@ def main():
     for index in range(len(STATES)):
         print(f"state {index} {errors[index]:.3f} {gains[index]:.3f} "
               f"{powers[index]:.3f} {int(landed[index])}")
-    print(f"step_nodes {' '.join(step_tails)}")
-    for name, seconds in walls.items():
-        print(f"wall_s {name} {seconds:.1f}")
+    print("# change tail_min_v tank_cm_mv arrive_ns release_ns release_ratio")
+    for role, label in (("step", f"{STEP_FROM}_to_{STEP_TO}"),
+                        ("hold", f"{HOLD_FROM}_to_{HOLD_TO}_load_high")):
+        tail, common, arrive, release, ratio = changes[role]
+        print(f"change {label} {tail:.4f} {common:.2f} {1e9 * arrive:.3f} "
+              f"{1e9 * release:.3f} {ratio:.2f}")
+    print(f"hold_offset {hold_phase:.2f} deg {hold_gain:.3f} dB from state {HOLD_TO}")
+    for name, (wall, cpu) in times.items():
+        print(f"run_s {name} wall {wall:.1f} cpu {cpu:.1f}")
     largest, _ = gm.worst(powers, "max")
+    tail_min, _ = gm.worst([changes[role][0] for role in ("step", "hold")], "min")
+    common_max, _ = gm.worst([changes[role][1] for role in ("step", "hold")], "max")
+    ratio_min, _ = gm.worst([changes[role][4] for role in ("step", "hold")], "min")
     print(f"states_ok = {int(landed.sum())}")
     print(f"supply_mw = {largest:.4g}")
-    print(f"step_tail_min_v = {step[0]:.4g}")
-    print(f"step_tank_cm_mv = {step[1]:.4g}")
+    print(f"step_tail_min_v = {tail_min:.4g}")
+    print(f"step_tank_cm_mv = {common_max:.4g}")
+    print(f"release_ratio = {ratio_min:.4g}")
+    print(f"hold_landed = {int(hold_landed)}")
 
 
 if __name__ == "__main__":
