@@ -53,11 +53,21 @@ run: all
 	@awk '/^state / { printf "%5d  %5d  %4d  %15.2f  %7.2f  %8.2f  %6s\n", \
 	  $$2, ($$2 < 16 ? $$2 : 15), ($$2 < 16 ? 7 : 0), $$3, $$4, $$5, $$6 }' $(WALK_LOG)
 
+# The configurations run side by side, because the drawn core's DRC, LVS and
+# extraction leave most cores free while the whole circuit's benches run.
 test: all
 	$(PYTHON) -m pytest -p no:cacheprovider -q
-	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config >build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	for entry in $$pids; do \
+	  wait $${entry%%:*} || status=1; \
+	  echo "signoff run signoff/$${entry#*:}.toml"; \
+	  cat build/logs/signoff_$${entry#*:}.log; \
+	done; \
+	exit $$status
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$'
