@@ -38,8 +38,8 @@ XCORE  vip vin vqp vqn t1p t1n vgp vgn t2p t2n nbias
 + g_on_6 g_on_5 g_on_4 g_on_3 g_on_2 g_on_1 g_on_0 g_off_6 g_off_5 g_off_4 g_off_3 g_off_2 g_off_1
 + g_off_0
 + vdd vss gvs_core
-XTANKV vdd vss t1p t1n gvs_tank l=5n cw=12.9e-6 rl=4.75e-6
-XACCV  t1p t1n vgp vgn vbv vss gvs_acc cw=22e-6
+XTANKV vdd vss t1p t1n gvs_tank l=5n cw=8.4e-6  rl=4.75e-6
+XACCV  t1p t1n vgp vgn vbv vss gvs_acc cw=32e-6
 XTANKG vdd vss t2p t2n gvs_tank l=3n cw=21.6e-6 rl=2.8e-6
 
 * output buffer

@@ -15,7 +15,7 @@ C {ipin.sym} -400 -180 0 0 {name=p4 lab=nbias}
 C {iopin.sym} -400 -140 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=R1 w=4u l=1.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -330 0 1 {name=p7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 -330 0 1 {name=p7 sig_type=std_logic lab=local}
 C {lab_pin.sym} 0 -270 0 1 {name=p8 sig_type=std_logic lab=outn}
 T {115 ohm, CS gain matches the follower} 140 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=M1 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 -120 0 1 {name=p11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -150 0 1 {name=p12 sig_type=std_logic lab=vss}
 T {CS, 1.5 mA from the vb replica, Vgs near 0.78 V} 140 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=p13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -30 0 1 {name=p13 sig_type=std_logic lab=local}
 C {lab_pin.sym} -20 0 0 0 {name=p14 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 30 0 1 {name=p15 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 20 0 0 1 {name=p16 sig_type=std_logic lab=vss}
@@ -36,3 +36,11 @@ C {lab_pin.sym} -20 150 0 0 {name=p18 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 180 0 1 {name=p19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 150 0 1 {name=p20 sig_type=std_logic lab=vss}
 T {Sink, 3 current units (0.6 mA)} 140 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=R2 w=10e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -330 0 1 {name=p21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 400 -270 0 1 {name=p22 sig_type=std_logic lab=local}
+T {About 26 ohm. The single-ended signal current of the balun closes in C1 instead of vdd} 540 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 -100 0 0 {name=C1 model=cap_cmim w=115e-6 l=115e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 -130 0 1 {name=p23 sig_type=std_logic lab=local}
+C {lab_pin.sym} 400 -70 0 1 {name=p24 sig_type=std_logic lab=vss}
+T {20 pF, corner near 300 MHz} 540 -110 0 0 0.2 0.2 {}

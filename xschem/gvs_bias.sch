@@ -26,7 +26,7 @@ T {20 kohm, filters reference noise off every tail} 370 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -200 0 0 {name=C0 model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -230 0 1 {name=p7 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 600 -170 0 1 {name=p8 sig_type=std_logic lab=vss}
-T {9.6 pF, corner near 0.8 MHz} 670 -210 0 0 0.2 0.2 {}
+T {9.6 pF, one of eight} 670 -210 0 0 0.2 0.2 {}
 T {PMOS mirror} 0 40 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1 l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=p9 sig_type=std_logic lab=pg}
@@ -83,12 +83,12 @@ C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=C2 model=cap_cmim w=57e-6 l=57e-6 m
 C {lab_pin.sym} 800 870 0 1 {name=p41 sig_type=std_logic lab=vbg}
 C {lab_pin.sym} 800 930 0 1 {name=p42 sig_type=std_logic lab=vss}
 T {5 pF} 870 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M8 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M8 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=p43 sig_type=std_logic lab=vbv}
 C {lab_pin.sym} 1180 400 2 0 {name=p44 sig_type=std_logic lab=vbv}
 C {lab_pin.sym} 1220 430 0 1 {name=p45 sig_type=std_logic lab=sv}
 C {lab_pin.sym} 1220 400 0 1 {name=p46 sig_type=std_logic lab=vss}
-T {VGA pair at its current density} 1270 390 0 0 0.2 0.2 {}
+T {6 um splits the VGA headroom, pair and tail each near 55 mV over Vdsat at ss_cold} 1270 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 650 0 0 {name=R2 w=1e-6 l=13.66e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 620 0 1 {name=p47 sig_type=std_logic lab=sv}
 C {lab_pin.sym} 1200 680 0 1 {name=p48 sig_type=std_logic lab=vss}
@@ -97,3 +97,31 @@ C {sg13g2_pr/cap_cmim.sym} 1200 900 0 0 {name=C3 model=cap_cmim w=57e-6 l=57e-6 
 C {lab_pin.sym} 1200 870 0 1 {name=p49 sig_type=std_logic lab=vbv}
 C {lab_pin.sym} 1200 930 0 1 {name=p50 sig_type=std_logic lab=vss}
 T {5 pF} 1270 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 -200 0 0 {name=C4 model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 -230 0 1 {name=p51 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 900 -170 0 1 {name=p52 sig_type=std_logic lab=vss}
+T {Holds nbias against the drain-gate charge of the tails, whose drains ride vdd ripple} 970 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 -50 0 0 {name=C5 model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 -80 0 1 {name=p53 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 900 -20 0 1 {name=p54 sig_type=std_logic lab=vss}
+T {as C4} 970 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 -200 0 0 {name=C6 model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -230 0 1 {name=p55 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1200 -170 0 1 {name=p56 sig_type=std_logic lab=vss}
+T {as C4} 1270 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 -50 0 0 {name=C7 model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -80 0 1 {name=p57 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1200 -20 0 1 {name=p58 sig_type=std_logic lab=vss}
+T {as C4} 1270 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 -200 0 0 {name=C8 model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 -230 0 1 {name=p59 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1500 -170 0 1 {name=p60 sig_type=std_logic lab=vss}
+T {as C4} 1570 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 -50 0 0 {name=C9 model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 -80 0 1 {name=p61 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1500 -20 0 1 {name=p62 sig_type=std_logic lab=vss}
+T {as C4} 1570 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 -200 0 0 {name=C10 model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -230 0 1 {name=p63 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1800 -170 0 1 {name=p64 sig_type=std_logic lab=vss}
+T {as C4} 1870 -210 0 0 0.2 0.2 {}

@@ -25,13 +25,13 @@ C {lab_pin.sym} 620 -200 0 1 {name=p8 sig_type=std_logic lab=vss}
 T {dummy, cancels signal current in vdd} 670 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=M3 l=0.5u w=1200u ng=200 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=p9 sig_type=std_logic lab=sp}
-C {lab_pin.sym} -20 150 2 0 {name=p10 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} -20 150 2 0 {name=p10 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 20 180 0 1 {name=p11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 150 0 1 {name=p12 sig_type=std_logic lab=vss}
 T {5 mA, 25 units of the mirror} 70 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=M4 l=0.5u w=1200u ng=200 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 120 0 1 {name=p13 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 580 150 2 0 {name=p14 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 580 150 2 0 {name=p14 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 620 180 0 1 {name=p15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 150 0 1 {name=p16 sig_type=std_logic lab=vss}
 T {matched to M3} 670 140 0 0 0.2 0.2 {}
@@ -63,3 +63,11 @@ C {sg13g2_pr/rppd.sym} 1200 -200 0 0 {name=R5 w=1e-6 l=0.5e-6 model=rppd body=vs
 C {lab_pin.sym} 1200 -230 0 1 {name=p29 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1200 -170 0 1 {name=p30 sig_type=std_logic lab=gn}
 T {matched to R4} 1270 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 450 0 0 {name=R6 w=0.5e-6 l=38.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 420 0 1 {name=p31 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 300 480 0 1 {name=p32 sig_type=std_logic lab=sink}
+T {20 kohm. The sink gates get their own filtered line, so the drain-gate charge of 2400 um of sink stays off the shared nbias} 370 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 450 0 0 {name=C3 model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 420 0 1 {name=p33 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 900 480 0 1 {name=p34 sig_type=std_logic lab=vss}
+T {9.6 pF} 970 440 0 0 0.2 0.2 {}

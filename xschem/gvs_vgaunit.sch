@@ -14,13 +14,13 @@ C {opin.sym} -400 -200 0 0 {name=poutp lab=outp}
 C {opin.sym} -400 -180 0 0 {name=poutn lab=outn}
 C {iopin.sym} -400 -160 0 0 {name=pvdd lab=vdd}
 C {iopin.sym} -400 -140 0 0 {name=pvss lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M1 l=0.13u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=p1 sig_type=std_logic lab=da}
 C {lab_pin.sym} -20 -200 2 0 {name=p2 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 -170 0 1 {name=p3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 -200 0 1 {name=p4 sig_type=std_logic lab=vss}
-T {same unit as the VM pair} 70 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide for low Vdsat, keeps 50 mV over Vdsat in pair and tail at ss} 70 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 l=0.13u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=p5 sig_type=std_logic lab=db}
 C {lab_pin.sym} -20 0 2 0 {name=p6 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 20 30 0 1 {name=p7 sig_type=std_logic lab=tail}

@@ -10,6 +10,6 @@ because a lower gate bias lowers the tail node with it and only adds to the pair
 unit pair was then widened to 12 um (4 fingers), which lowers its Vgs, and the gain-stage drop was left at
 0.21 to 0.24 V. The tails now keep about 60 mV at ss_hot, and S21 rose by 0.4 dB.
 
-The VGA units keep 25 to 32 mV for their pairs and tails at the slow corners. Their drains sit one switch
-Vgs below vdd, and the switches were narrowed to hold the phase across the gain codes, so this remains
-open in the pending list.
+The VGA units kept 25 to 32 mV for their pairs and tails at the slow corners, because their drains sit
+one switch Vgs below vdd and the switches were narrowed to hold the phase across the gain codes. Their
+fix is in the note on VGA unit headroom.
