@@ -36,10 +36,10 @@ C {lab_pin.sym} -20 150 0 0 {name=p18 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 180 0 1 {name=p19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 150 0 1 {name=p20 sig_type=std_logic lab=vss}
 T {Sink, 3 current units (0.6 mA)} 140 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=R2 w=10e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=R2 w=10e-6 l=0.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -330 0 1 {name=p21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 -270 0 1 {name=p22 sig_type=std_logic lab=local}
-T {About 26 ohm. The single-ended signal current of the balun closes in C1 instead of vdd} 540 -330 0 0 0.2 0.2 {}
+T {About 21 ohm. The single-ended signal current of the balun closes in C1 instead of vdd} 540 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -100 0 0 {name=C1 model=cap_cmim w=115e-6 l=115e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -130 0 1 {name=p23 sig_type=std_logic lab=local}
 C {lab_pin.sym} 400 -70 0 1 {name=p24 sig_type=std_logic lab=vss}
