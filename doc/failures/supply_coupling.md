@@ -21,7 +21,13 @@ Attempts, each read over the 16 states at ff_cold in that deck:
 | Ideal 50 ohm and 50 fF as the dummy load (with the balun filter)  | 0.32 deg           | 0.011 deg  |
 | The VGA and VM tanks behind 10 ohm and 20 pF (with the balun filter) | 0.33 deg        | 0.013 deg  |
 
-The balun filter is kept. It drops about 50 mV of DC and leaves the balun margins above 600 mV. The rest
+The balun filter is kept. With the 26 ohm resistor (rppd 10 um by 1 um) the phase bench at ss_cold
+lost the operating point of state 15, whose gmin and source stepping both failed, and the run fell back
+to a transient operating point that did not finish in 18 minutes. The same state converged with the
+filter alone and with the wider VGA pair alone, so the failure was marginal. The resistor is now 0.8 um
+long (about 21 ohm), and the phase bench converges in all 32 runs at tt, ss_cold, ss_hot and ff_cold.
+The filter drops about 40 mV of DC and leaves the balun margins above 500 mV. The phase bench now gives
+0.35 deg at ff_cold and 0.33 deg at tt, ss_cold and ss_hot. The rest
 of the difference is a shift of the whole insertion phase by about 0.33 deg, the same in every state,
 because the 0.5 ohm lowers vdd by 12.5 mV at DC and the insertion phase moves about 0.2 deg for each
 10 mV of supply (most of it in the VM tank). It does not enter the phase error, but the printed figure

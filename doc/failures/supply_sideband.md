@@ -23,7 +23,9 @@ Attempts, each read at ss_cold in the one-state deck unless stated:
 | Kit parts: sink line in gvs_outbuf, nbias at 38 pF, wider VGA pair   | -35.7 dBc      | -38.8 dBc     |
 | nbias at 77 pF of MIM (eight 80 um squares)                          | -38.8 dBc      | -39.5 dBc     |
 
-The last row read -38.6 dBc in state 6, the worst state of the first sideband run, against -34.9 dBc
-before. The design now carries that last row. The sink line is inside gvs_outbuf, and the nbias MIM is
+The last row read -38.6 dBc in state 6 against -34.9 dBc before, and -39.4 dBc in state 6 at ss_hot.
+The design now carries that last row. The sideband bench at ss_cold then gave -37.9 dBc (state 6, with
+the other states from -38.1 to -40.9 dBc), against -34.6 dBc before. That run had the balun supply
+resistor at 1 um, before it was shortened to 0.8 um, which moves nothing at 20 MHz. The sink line is inside gvs_outbuf, and the nbias MIM is
 in gvs_bias. The remaining modulation (about 1.8 %) is spread over the gain stage, the VGA and VM
 control lines, the balun and both tanks, each 0.2 to 0.6 %, and 0.17 mV of nbias ripple is left.
