@@ -11,8 +11,8 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/gvs_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists run test
-all: netlists decoder
+.PHONY: all netlists layout run test
+all: netlists decoder layout
 
 include rtl/decoder.mk
 
@@ -38,6 +38,18 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(@D)) -N $(@F) $< >$@.log 2>&1 || true
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subckt for $*"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/gvs_core.gds
+
+build/layout/gvs_core.gds: layout/gvs_core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/gvs_core.log 2>&1 </dev/null
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/gvs_core.log"; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Whole circuit at typical, and the tests with sign-off
