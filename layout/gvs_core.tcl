@@ -25,6 +25,8 @@ set vga_order {7 4 6 6 7 3 0 5 0 7 6 1 2 4 5 5 0 7 6 3 7 7 4 6}
 
 set device_gap   0.4
 set track_pitch  0.7
+set rf_pitch     1.4
+set rf_nets      {vip vin vqp vqn t1p t1n vgp vgn t2p t2n}
 set track_edge   0.6
 set end_band     7.0
 
@@ -64,14 +66,14 @@ proc via {n x y {pad 0.3}} {
 # drain straps leave on the other side. Returns the cell and its terminals.
 # The guard ring is pushed 0.1 um further out than the generator's default,
 # because on the side without a poly contact its pSD comes within 0.22 um of
-# the gate (pSD.j asks for 0.30 um). The drain and source vias cover 90 % of
-# the finger, because at full cover they come within 0.15 um of the gate strap
-# on long devices (M2.b).
+# the gate (pSD.j asks for 0.30 um). The drain and source vias cover 40 % of
+# the finger. At full cover they come within 0.15 um of the gate strap on long
+# devices (M2.b), and the shorter Metal2 straps load the outputs less.
 proc device {w l ng gate_side} {
     set topc [expr {$gate_side eq "top"}]
     set cell [magic::gencell_makecell sg13g2::sg13_lv_nmos \
         w [expr {double($w) / $ng}] l $l nf $ng m 1 guard 1 conn_gates 1 \
-        doports 1 topc $topc botc [expr {1 - $topc}] set_y_to_guard 0.32 viasrc 90 viadrn 90]
+        doports 1 topc $topc botc [expr {1 - $topc}] set_y_to_guard 0.32 viasrc 40 viadrn 40]
     load $cell
     select top cell
     lassign [box values] left bottom right top
@@ -130,14 +132,20 @@ set cursor 0.0
 array set track {}
 set rows {}
 
+# RF tracks get a wider pitch on both sides to keep their load down
 proc channel {name nets} {
-    global cursor track track_pitch track_edge
+    global cursor track track_pitch rf_pitch rf_nets track_edge
     set y [expr {$cursor + $track_edge}]
+    set previous ""
     foreach net $nets {
+        if {$previous ne ""} {
+            set rf [expr {$net in $rf_nets || $previous in $rf_nets}]
+            set y [expr {$y + ($rf ? $rf_pitch : $track_pitch)}]
+        }
         set track($name.$net) $y
-        set y [expr {$y + $track_pitch}]
+        set previous $net
     }
-    set cursor [expr {$y - $track_pitch + $track_edge}]
+    set cursor [expr {$y + $track_edge}]
 }
 
 proc row {dev} {
@@ -157,6 +165,7 @@ set tail_dn     [device $tail_w $tail_l $tail_ng top]
 set tail_up     [device $tail_w $tail_l $tail_ng bottom]
 set vm_pair     [device $vm_pair_w $vm_pair_l $vm_pair_ng top]
 set vm_switch   [device $vm_switch_w $vm_switch_l $vm_switch_ng bottom]
+set vm_switch_dn [device $vm_switch_w $vm_switch_l $vm_switch_ng top]
 set vga_pair    [device $vga_pair_w $vga_pair_l $vga_pair_ng top]
 set vga_switch  [device $vga_switch_w $vga_switch_l $vga_switch_ng bottom]
 
@@ -213,15 +222,23 @@ for {set p -1} {$p <= $slices} {incr p} {
 # ============================================================================
 # Vector modulator slices
 # ============================================================================
+# The plus and minus rows face each other across one pair of output tracks.
+# The minus switches sit one device width to the right of the plus switches,
+# so that the straps from both rows never share an x position.
 channel c0 {vss tail dadb}
 set y_pair [row $vm_pair]
-channel c1 {vip vin vqp vqn i_plus_0 i_plus_1 i_plus_2 i_plus_3 q_plus_0 q_plus_1 q_plus_2 q_plus_3}
+channel c1 {vss_a vip vin vss_b vqp vqn vss_c
+    i_plus_0 i_plus_1 i_plus_2 i_plus_3 q_plus_0 q_plus_1 q_plus_2 q_plus_3}
 set y_plus [row $vm_switch]
-channel c2 {dadb t1p t1n i_minus_0 i_minus_1 i_minus_2 i_minus_3 q_minus_0 q_minus_1 q_minus_2 q_minus_3}
-set y_minus [row $vm_switch]
-channel c3 {dadb t1n t1p i_dump_0 i_dump_1 i_dump_2 i_dump_3 q_dump_0 q_dump_1 q_dump_2 q_dump_3}
+channel c2 {dadb t1p t1n dadb_top}
+set y_minus [row $vm_switch_dn]
+channel c3 {i_minus_0 i_minus_1 i_minus_2 i_minus_3 q_minus_0 q_minus_1 q_minus_2 q_minus_3
+    i_dump_0 i_dump_1 i_dump_2 i_dump_3 q_dump_0 q_dump_1 q_dump_2 q_dump_3}
 set y_dump [row $vm_switch]
 channel c4 {dadb vdd nbias}
+
+set minus_shift [expr {[llength [dict get $vm_switch bars]] * \
+    ([lindex [dict get $vm_switch bars] 1 0] - [lindex [dict get $vm_switch bars] 0 0])}]
 
 for {set p -1} {$p <= $slices} {incr p} {
     gate_to $tail_dn [column $p] $y_dummy_high $track(c0.vss)
@@ -241,7 +258,7 @@ for {set p 0} {$p < $slices} {incr p} {
         set xd [expr {$x + $sign * $quarter}]
         place $vm_pair $xd $y_pair
         place $vm_switch $xd $y_plus
-        place $vm_switch $xd $y_minus
+        place $vm_switch_dn [expr {$xd + $minus_shift}] $y_minus
         place $vm_switch $xd $y_dump
 
         # unit pair
@@ -256,16 +273,17 @@ for {set p 0} {$p < $slices} {incr p} {
         gate_to $vm_switch $xd $y_plus $track(c1.${half}_plus_$segment)
         bars_to $vm_switch $xd $y_plus D $track(c2.$straight)
         piece $track(c2.dadb) [concat [bars_to $vm_switch $xd $y_plus S $track(c2.dadb)] $xd]
-        gate_to $vm_switch $xd $y_minus $track(c2.${half}_minus_$segment)
-        bars_to $vm_switch $xd $y_minus D $track(c3.$crossed)
-        piece $track(c3.dadb) [concat [bars_to $vm_switch $xd $y_minus S $track(c3.dadb)] $xd]
+        set xm [expr {$xd + $minus_shift}]
+        gate_to $vm_switch_dn $xm $y_minus $track(c3.${half}_minus_$segment)
+        bars_to $vm_switch_dn $xm $y_minus D $track(c2.$crossed)
+        piece $track(c2.dadb_top) [concat [bars_to $vm_switch_dn $xm $y_minus S $track(c2.dadb_top)] $xd]
         gate_to $vm_switch $xd $y_dump $track(c3.${half}_dump_$segment)
         bars_to $vm_switch $xd $y_dump D $track(c4.vdd)
         piece $track(c4.dadb) [concat [bars_to $vm_switch $xd $y_dump S $track(c4.dadb)] $xd]
 
         # pair drain to its three switches
         vwire m4 $xd $track(c0.dadb) $track(c4.dadb) 0.3
-        foreach channel_name {c0 c2 c3 c4} { via 3 $xd $track($channel_name.dadb) }
+        foreach key {c0.dadb c2.dadb c2.dadb_top c4.dadb} { via 3 $xd $track($key) }
     }
     piece $track(c0.tail) $tail_xs
 }
@@ -276,9 +294,9 @@ for {set p 0} {$p < $slices} {incr p} {
 set y_vga_tail [row $tail_up]
 channel v1 {vss vtail dadb}
 set y_vga_pair [row $vga_pair]
-channel v2 {vgp vgn g_on_0 g_on_1 g_on_2 g_on_3 g_on_4 g_on_5 g_on_6 vdd}
+channel v2 {vss_a vgp vgn vss_b g_on_0 g_on_1 g_on_2 g_on_3 g_on_4 g_on_5 g_on_6 vdd}
 set y_vga_on [row $vga_switch]
-channel v3 {dadb t2p t2n g_off_0 g_off_1 g_off_2 g_off_3 g_off_4 g_off_5 g_off_6 vss}
+channel v3 {dadb vss_a t2p t2n vss_b g_off_0 g_off_1 g_off_2 g_off_3 g_off_4 g_off_5 g_off_6 vss}
 set y_vga_off [row $vga_switch]
 channel v4 {dadb vdd}
 
@@ -319,12 +337,11 @@ for {set u 0} {$u < $units} {incr u} {
 # ============================================================================
 # Global tracks, end straps and ports
 # ============================================================================
-set local_nets {tail dadb vtail}
-set wide_nets  {vss vss_gate vdd vip vin vqp vqn t1p t1n vgp vgn t2p t2n}
+set local_nets {tail dadb dadb_top vtail}
 foreach key [array names track] {
     lassign [split $key .] channel_name net
     if {$net in $local_nets} continue
-    hwire m3 $track($key) $x_left $x_right [expr {$net in $wide_nets ? 0.4 : 0.3}]
+    hwire m3 $track($key) $x_left $x_right [expr {[string match vss* $net] || $net eq "vdd" ? 0.4 : 0.3}]
 }
 
 # Guard rings of every row to vss, through a via stack at each end
@@ -340,13 +357,10 @@ foreach y_ring $rows {
 }
 
 # Vertical end straps in metal 4, mirrored at both ends
-set straps {
-    vss   {k0.vss k1.vss_gate k1.vss k2.vss_gate k2.vss c0.vss v1.vss v3.vss}
-    nbias {k2.nbias c4.nbias}
-    t1p   {c2.t1p c3.t1p}
-    t1n   {c2.t1n c3.t1n}
-    vdd   {c4.vdd v2.vdd v4.vdd}
-}
+set straps [list \
+    vss   [lsort [array names track *.vss*]] \
+    nbias {k2.nbias c4.nbias} \
+    vdd   {c4.vdd v2.vdd v4.vdd}]
 set offset 1.0
 foreach {net keys} $straps {
     set ys {}
