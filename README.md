@@ -74,6 +74,7 @@ The project is laid out as follows.
 | xschem/       | leaf cells as xschem schematics and symbols                              |
 | spice/        | gvs_core and gvs_top (hand-written SPICE) and the inductor model ind_q10 |
 | rtl/          | the decoder in SystemVerilog, its synthesis script and netlist writer    |
+| layout/       | the Magic script that draws gvs_core from the PDK's devices              |
 | benches/      | ngspice testbenches, their command scripts and the measurement code      |
 | signoff/      | sign-off configuration, the locked limits and the pending list           |
 | tests/        | pytest tests of the measurement code and the decoder                     |
