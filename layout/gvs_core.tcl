@@ -5,11 +5,12 @@
 # ============================================================================
 # Device sizes (total width in um, length in um, fingers)
 # ============================================================================
-set vm_pair_w      12;    set vm_pair_l      0.13;  set vm_pair_ng      4
-set vm_switch_w    10;    set vm_switch_l    0.13;  set vm_switch_ng    2
-set tail_w         48;    set tail_l         0.5;   set tail_ng         8
-set vga_pair_w     6;     set vga_pair_l     0.13;  set vga_pair_ng     2
-set vga_switch_w   4;     set vga_switch_l   0.13;  set vga_switch_ng   1
+set vm_pair_w      12;    set vm_pair_l      0.13;  set vm_pair_ng      4   ;# gvs_vmslice M1, M2
+set vm_switch_w    10;    set vm_switch_l    0.13;  set vm_switch_ng    2   ;# gvs_vmslice S1 to S6
+set tail_w         48;    set tail_l         0.5;   set tail_ng         8   ;# gvs_dac units and dummies
+set vga_pair_w     6;     set vga_pair_l     0.13;  set vga_pair_ng     2   ;# gvs_vgaunit M1, M2
+set vga_tail_w     48;    set vga_tail_l     0.5;   set vga_tail_ng     8   ;# gvs_vgaunit M3
+set vga_switch_w   4;     set vga_switch_l   0.13;  set vga_switch_ng   1   ;# gvs_vgaunit S1 to S4
 
 # ============================================================================
 # Floorplan
@@ -30,7 +31,7 @@ set rf_nets      {vip vin vqp vqn t1p t1n vgp vgn t2p t2n}
 set track_edge   0.6
 set end_band     7.0
 
-set out_gds [expr {[info exists env(GVS_CORE_GDS)] ? $env(GVS_CORE_GDS) : "build/layout/gvs_core.gds"}]
+set out_gds      build/layout/gvs_core.gds
 
 # ============================================================================
 # Helpers
@@ -119,6 +120,19 @@ proc gate_to {dev x y ytrack} {
     via 2 $gx $ytrack
 }
 
+# Source strap of a switch straight up to the pair drain riser at x_riser,
+# over the device, so that no source lead runs beside the drain leads
+proc source_up {dev x y x_riser} {
+    foreach bar [dict get $dev bars] {
+        lassign $bar dx kind
+        if {$kind ne "S"} continue
+        set bx [expr {$x + $dx}]
+        via 2 $bx $y
+        hwire m3 $y [expr {min($bx, $x_riser) - 0.2}] [expr {max($bx, $x_riser) + 0.2}]
+    }
+    via 3 $x_riser $y
+}
+
 # Local track piece over the given x positions, at least 0.6 um long
 proc piece {y xs} {
     set lo [tcl::mathfunc::min {*}$xs]
@@ -162,7 +176,7 @@ proc row {dev} {
 cellname create gvs_core
 
 set tail_dn     [device $tail_w $tail_l $tail_ng top]
-set tail_up     [device $tail_w $tail_l $tail_ng bottom]
+set tail_up     [device $vga_tail_w $vga_tail_l $vga_tail_ng bottom]
 set vm_pair     [device $vm_pair_w $vm_pair_l $vm_pair_ng top]
 set vm_switch   [device $vm_switch_w $vm_switch_l $vm_switch_ng bottom]
 set vm_switch_dn [device $vm_switch_w $vm_switch_l $vm_switch_ng top]
@@ -176,7 +190,8 @@ set half_cell 0
 foreach dev [list $vm_pair $vm_switch $vga_pair $vga_switch] {
     set half_cell [expr {max($half_cell, [width $dev] + $device_gap)}]
 }
-set pitch [expr {max([width $tail_dn] + $device_gap, 2 * $half_cell)}]
+set pitch [expr {max([width $tail_dn], [width $tail_up]) + $device_gap}]
+set pitch [expr {max($pitch, 2 * $half_cell)}]
 set pitch [expr {ceil($pitch / 0.04) * 0.04}]
 set quarter [expr {$pitch / 4.0}]
 
@@ -230,12 +245,12 @@ set y_pair [row $vm_pair]
 channel c1 {vss_a vip vin vss_b vqp vqn vss_c
     i_plus_0 i_plus_1 i_plus_2 i_plus_3 q_plus_0 q_plus_1 q_plus_2 q_plus_3}
 set y_plus [row $vm_switch]
-channel c2 {dadb t1p t1n dadb_top}
+channel c2 {t1p t1n}
 set y_minus [row $vm_switch_dn]
 channel c3 {i_minus_0 i_minus_1 i_minus_2 i_minus_3 q_minus_0 q_minus_1 q_minus_2 q_minus_3
     i_dump_0 i_dump_1 i_dump_2 i_dump_3 q_dump_0 q_dump_1 q_dump_2 q_dump_3}
 set y_dump [row $vm_switch]
-channel c4 {dadb vdd nbias}
+channel c4 {vdd nbias}
 
 set minus_shift [expr {[llength [dict get $vm_switch bars]] * \
     ([lindex [dict get $vm_switch bars] 1 0] - [lindex [dict get $vm_switch bars] 0 0])}]
@@ -272,18 +287,18 @@ for {set p 0} {$p < $slices} {incr p} {
         set crossed  [expr {$side eq "a" ? "t1n" : "t1p"}]
         gate_to $vm_switch $xd $y_plus $track(c1.${half}_plus_$segment)
         bars_to $vm_switch $xd $y_plus D $track(c2.$straight)
-        piece $track(c2.dadb) [concat [bars_to $vm_switch $xd $y_plus S $track(c2.dadb)] $xd]
+        source_up $vm_switch $xd $y_plus $xd
         set xm [expr {$xd + $minus_shift}]
         gate_to $vm_switch_dn $xm $y_minus $track(c3.${half}_minus_$segment)
         bars_to $vm_switch_dn $xm $y_minus D $track(c2.$crossed)
-        piece $track(c2.dadb_top) [concat [bars_to $vm_switch_dn $xm $y_minus S $track(c2.dadb_top)] $xd]
+        source_up $vm_switch_dn $xm $y_minus $xd
         gate_to $vm_switch $xd $y_dump $track(c3.${half}_dump_$segment)
         bars_to $vm_switch $xd $y_dump D $track(c4.vdd)
-        piece $track(c4.dadb) [concat [bars_to $vm_switch $xd $y_dump S $track(c4.dadb)] $xd]
+        source_up $vm_switch $xd $y_dump $xd
 
         # pair drain to its three switches
-        vwire m4 $xd $track(c0.dadb) $track(c4.dadb) 0.3
-        foreach key {c0.dadb c2.dadb c2.dadb_top c4.dadb} { via 3 $xd $track($key) }
+        vwire m4 $xd $track(c0.dadb) $y_dump 0.3
+        via 3 $xd $track(c0.dadb)
     }
     piece $track(c0.tail) $tail_xs
 }
@@ -296,9 +311,9 @@ channel v1 {vss vtail dadb}
 set y_vga_pair [row $vga_pair]
 channel v2 {vss_a vgp vgn vss_b g_on_0 g_on_1 g_on_2 g_on_3 g_on_4 g_on_5 g_on_6 vdd}
 set y_vga_on [row $vga_switch]
-channel v3 {dadb vss_a t2p t2n vss_b g_off_0 g_off_1 g_off_2 g_off_3 g_off_4 g_off_5 g_off_6 vss}
+channel v3 {vss_a t2p t2n vss_b g_off_0 g_off_1 g_off_2 g_off_3 g_off_4 g_off_5 g_off_6 vss}
 set y_vga_off [row $vga_switch]
-channel v4 {dadb vdd}
+channel v4 {vdd}
 
 for {set u 0} {$u < $units} {incr u} {
     set x [expr {[column $u] + $vga_shift}]
@@ -323,13 +338,13 @@ for {set u 0} {$u < $units} {incr u} {
 
         gate_to $vga_switch $xd $y_vga_on $track(v2.$on_line)
         bars_to $vga_switch $xd $y_vga_on D $track(v3.[expr {$side eq "a" ? "t2p" : "t2n"}])
-        piece $track(v3.dadb) [concat [bars_to $vga_switch $xd $y_vga_on S $track(v3.dadb)] $xd]
+        source_up $vga_switch $xd $y_vga_on $xd
         gate_to $vga_switch $xd $y_vga_off $track(v3.$off_line)
         bars_to $vga_switch $xd $y_vga_off D $track(v4.vdd)
-        piece $track(v4.dadb) [concat [bars_to $vga_switch $xd $y_vga_off S $track(v4.dadb)] $xd]
+        source_up $vga_switch $xd $y_vga_off $xd
 
-        vwire m4 $xd $track(v1.dadb) $track(v4.dadb) 0.3
-        foreach channel_name {v1 v3 v4} { via 3 $xd $track($channel_name.dadb) }
+        vwire m4 $xd $track(v1.dadb) $y_vga_off 0.3
+        via 3 $xd $track(v1.dadb)
     }
     piece $track(v1.vtail) $vtail_xs
 }
@@ -337,7 +352,7 @@ for {set u 0} {$u < $units} {incr u} {
 # ============================================================================
 # Global tracks, end straps and ports
 # ============================================================================
-set local_nets {tail dadb dadb_top vtail}
+set local_nets {tail dadb vtail}
 foreach key [array names track] {
     lassign [split $key .] channel_name net
     if {$net in $local_nets} continue
