@@ -259,6 +259,7 @@ for {set p -1} {$p <= $slices} {incr p} {
     gate_to $tail_dn [column $p] $y_dummy_high $track(c0.vss)
 }
 
+array set next_unit {i0 0 i1 5 i2 9 i3 12 q0 0 q1 5 q2 9 q3 12}
 for {set p 0} {$p < $slices} {incr p} {
     set x [column $p]
     set half [string index [lindex $vm_order $p] 0]
@@ -301,6 +302,13 @@ for {set p 0} {$p < $slices} {incr p} {
         via 3 $xd $track(c0.dadb)
     }
     piece $track(c0.tail) $tail_xs
+
+    # Name the tail as in gvs_core.spice, so that benches can probe it
+    set unit $next_unit($half$segment)
+    incr next_unit($half$segment)
+    box values [snap [expr {$x - 0.1}]] [snap [expr {$track(c0.tail) - 0.1}]] \
+        [snap [expr {$x + 0.1}]] [snap [expr {$track(c0.tail) + 0.1}]]
+    label t$half$unit c m3
 }
 
 # ============================================================================
