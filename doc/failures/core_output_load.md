@@ -5,14 +5,18 @@ beside the minus switches, at the 0.7 um pitch of the control lines. Extracted, 
 about 435 fF of wiring against the 40 fF that gvs_top estimates, and the phase bench at tt gave a mean
 S21 of 0.7 dB against 10.3 dB on the schematic (the RMS phase error was 1.4 deg).
 
-The minus switches were turned over so that they face the plus switches across one pair of output
-tracks, and shifted by one device width so that the straps of the two rows never share an x position.
-RF tracks now keep 1.1 um from their neighbours, and the drain and source vias cover 40 % of each
-finger. The load fell to about 305 fF on each output, of which about 175 fF couples to the drains of
-the unit pairs inside the switches and 97 fF goes to vss. The mean S21 at tt rose to 4.4 dB and the RMS
-phase error is 0.38 deg.
+Three changes brought the load down to about 245 fF on each output:
 
-A schematic run at tt with Cw_t1p and Cw_t1n raised to 305 fF gave |S21| of 8.0 dB in state 0, and the
-extracted core gives 4.7 dB there, so the coupling to the pair drains detunes the tank about as much
-again as the capacitance to vss. The tank capacitor of the VM tank has not been resized for this load,
-which remains open.
+- The minus switches were turned over so that they face the plus switches across one pair of output
+  tracks. They are shifted by one device width, so the straps of the two rows never share an x position.
+- RF tracks keep 1.1 um from their neighbours, and the drain and source vias cover 40 % of each finger.
+- Each switch source goes straight up over its device to the riser of its pair drain, so no source
+  lead runs beside the drain leads in the channel.
+
+Of the remaining load, about 95 fF goes to vss and about 115 fF couples to the pair drains inside the
+switches. The mean S21 at tt is now 5.2 dB and the RMS phase error 0.39 deg.
+
+The coupling to the pair drains detunes the tank more than the same capacitance to vss would. With
+the ten core wire loads (Cw_vip to Cw_t2n) taken out of gvs_top, the phase deck at tt gave 6.4 dB in
+state 0 with the VM tank capacitor at cw=12.9e-6 and 9.4 dB with cw=5e-6 (10.4 dB on the schematic).
+These were hand runs of four states, and the tank has not been resized, which remains open.
