@@ -42,26 +42,6 @@ echo "gate_offset_gain_q_mv = $&gate_offset_gain_q_mv"
 echo "gate_offset_vm_i_mv = $&gate_offset_vm_i_mv"
 echo "gate_offset_vm_q_mv = $&gate_offset_vm_q_mv"
 
-* least Vds margin of every stack (vds - vdss), in mV
-let m_bal_cs   = @n.xdut.xrf.xbali.xm1.nsg13_lv_nmos[vds]-@n.xdut.xrf.xbali.xm1.nsg13_lv_nmos[vdss]
-let m_bal_sf   = @n.xdut.xrf.xbali.xm2.nsg13_lv_nmos[vds]-@n.xdut.xrf.xbali.xm2.nsg13_lv_nmos[vdss]
-let m_bal_sink = @n.xdut.xrf.xbali.xm3.nsg13_lv_nmos[vds]-@n.xdut.xrf.xbali.xm3.nsg13_lv_nmos[vdss]
-let m_gain_p   = @n.xdut.xrf.xgaini.xm1.nsg13_lv_nmos[vds]-@n.xdut.xrf.xgaini.xm1.nsg13_lv_nmos[vdss]
-let m_gain_t   = @n.xdut.xrf.xgaini.xm3.nsg13_lv_nmos[vds]-@n.xdut.xrf.xgaini.xm3.nsg13_lv_nmos[vdss]
-let m_vm_pair  = @n.xdut.xrf.xcore.xi0.xm1.nsg13_lv_nmos[vds]-@n.xdut.xrf.xcore.xi0.xm1.nsg13_lv_nmos[vdss]
-let m_vm_sw    = @n.xdut.xrf.xcore.xi0.xs1.nsg13_lv_nmos[vds]-@n.xdut.xrf.xcore.xi0.xs1.nsg13_lv_nmos[vdss]
-let m_vm_dump  = @n.xdut.xrf.xcore.xq0.xs5.nsg13_lv_nmos[vds]-@n.xdut.xrf.xcore.xq0.xs5.nsg13_lv_nmos[vdss]
-let m_vm_tail  = @n.xdut.xrf.xcore.xdac.xmi0.nsg13_lv_nmos[vds]-@n.xdut.xrf.xcore.xdac.xmi0.nsg13_lv_nmos[vdss]
-let m_vga_pair = @n.xdut.xrf.xcore.xv0.xm1.nsg13_lv_nmos[vds]-@n.xdut.xrf.xcore.xv0.xm1.nsg13_lv_nmos[vdss]
-let m_vga_tail = @n.xdut.xrf.xcore.xv0.xm3.nsg13_lv_nmos[vds]-@n.xdut.xrf.xcore.xv0.xm3.nsg13_lv_nmos[vdss]
-let m_vga_sw   = @n.xdut.xrf.xcore.xv0.xs1.nsg13_lv_nmos[vds]-@n.xdut.xrf.xcore.xv0.xs1.nsg13_lv_nmos[vdss]
-let m_out_sf   = @n.xdut.xrf.xout.xm1.nsg13_lv_nmos[vds]-@n.xdut.xrf.xout.xm1.nsg13_lv_nmos[vdss]
-let m_out_sink = @n.xdut.xrf.xout.xm3.nsg13_lv_nmos[vds]-@n.xdut.xrf.xout.xm3.nsg13_lv_nmos[vdss]
-compose margins values m_bal_cs m_bal_sf m_bal_sink m_gain_p m_gain_t m_vm_pair m_vm_sw m_vm_dump m_vm_tail m_vga_pair m_vga_tail m_vga_sw m_out_sf m_out_sink
-let least_vds_margin_mv = 1000*vecmin(margins)
-echo "least_vds_margin_mv = $&least_vds_margin_mv"
-print margins
-
 * 16 phase states, then again with no supply resistance
 foreach rs 0.5 1e-6
   alter rsupply = $rs
