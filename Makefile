@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/gvs_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists run test
+.PHONY: all netlists run test crossings
 all: netlists decoder
 
 include rtl/decoder.mk
@@ -61,3 +61,37 @@ test: all
 	done
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$'
+
+# ----------------------------------------------------------------------------
+# Crossing corners, outside CI
+# ----------------------------------------------------------------------------
+# One signoff sim per bench and corner, rerun when an input changes. Run with
+# make -j2 to keep two ngspice runs going. A missed row or a run that stops
+# fails the target after the summary.
+CROSSINGS        := ss_cold_bcs ff_hot_wcs
+CROSSING_BENCHES := vmcomp vgacap gain sparam phase
+CROSSING_CONFIG  := signoff/crossings/gvs_crossings.toml
+CROSSING_RUNS    := $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/%.$(corner).log))
+
+crossings: $(CROSSING_RUNS)
+	@echo "bench    corner        result"
+	@status=0; for log in $(CROSSING_RUNS); do \
+	  run=$$(basename $$log .log); \
+	  if grep -q '^exit 0$$' $$log && grep -q '^row ' $$log; then result=met; \
+	  elif grep -q '^exit 0$$' $$log; then result=ran; \
+	  elif grep -q '^row .*, missed' $$log && ! grep -q 'Error\|Traceback\|ngspice:' $$log; \
+	  then result=missed; status=1; \
+	  else result="did not run"; status=1; fi; \
+	  printf '%-8s %-13s %s\n' $${run%%.*} $${run#*.} "$$result"; \
+	  grep -h '^row ' $$log | sed 's/^/    /'; \
+	done; exit $$status
+
+CROSSING_INPUTS  := $(NETLISTS) build/spice/gvs_decoder_held.spice $(CROSSING_CONFIG) \
+                    signoff/gvs.toml $(wildcard spice/*.spice benches/*.sp benches/lib/*.spice \
+                    benches/post/*.py)
+
+build/crossings/%.log: $(CROSSING_INPUTS)
+	@mkdir -p $(@D)
+	run=$*; rm -rf build/crossings/$$run; \
+	signoff sim $(CROSSING_CONFIG) $${run%%.*} --corner $${run#*.} --samples 0 \
+	  --out build/crossings/$$run >$@ 2>&1; echo "exit $$?" >>$@

@@ -8,9 +8,10 @@
 .include benches/lib/code_pins.spice
 .param rsupply=0.5
 
-* The direct Newton operating point does not converge on the whole chain, so each
-* operating point goes straight to gmin stepping, which gives the same solution in a
-* third of the iterations.
+* Each operating point goes straight to gmin stepping, because the direct Newton
+* iteration diverges from its zero start at every corner. It fails on the decoder's gate
+* chains (five kit inverters in a row already do, and the kit's PSP model has no
+* voltage limiting) and, at ff_cold and ss_hot, on the analog chain alone.
 .options noopiter
 
 * supply, reference and ports

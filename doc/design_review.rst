@@ -31,7 +31,9 @@ called a block bench.
      - A 10 kohm rppd returns the common node (after the 3.6 nH) to vb, and vb carries 50 pF so that it
        is an RF ground in series with the Q arm.
      - The phase bench prints v(i) - v(vb) and v(q) - v(vb) at its operating point at every corner, then
-       the 16 states.
+       the 16 states. That operating point needs gmin stepping, because direct Newton iteration diverges
+       on the decoder's kit-cell gate chains at every corner and on the analog chain alone at ff_cold and
+       ss_hot, and no floating node was found. The check without gmin stepping is listed as pending.
    * - DR-2
      - serious
      - The balun's CS drain (near 1.1 V) and follower source (near 0.1 V) drive the gain pair DC-coupled,
@@ -95,7 +97,9 @@ called a block bench.
        and the VGA input was not budgeted.
      - A compression budget of 0.3 dB each for the VM, VGA and buffer at -20 dBm, with the VM units near
        gm/Id 8.
-     - p1db at every corner. The VM block transient at 100 mV is not built yet and is listed as pending.
+     - p1db at every corner, and the vmcomp block bench, whose compression at 100 mV is held to 0.3 dB
+       by a row of the project's own configuration (vm_compression). The row is not met and is listed as
+       pending.
    * - DR-10
      - moderate
      - With w R C at 0.995 the hybrid alone costs 4.37 deg at ff_cold and 4.41 deg at ss_hot.

@@ -359,6 +359,25 @@ def mu_min(s11, s12, s21, s22):
 # Compression
 # ----------------------------------------------------------------------------
 
+def gain_db(output, drive):
+    """Voltage gain in dB from output and drive amplitudes."""
+    output = _positive("output", output)
+    drive = _positive("drive", drive)
+    return 20.0 * math.log10(output / drive)
+
+
+def compression_db(small_drive, small_output, large_drive, large_output):
+    """Fall of the gain at the large drive below the gain at the small one, in dB.
+
+    Amplitudes are peak values of the same tone. The large drive must exceed
+    the small one, so swapped files are caught rather than read as expansion.
+    """
+    if _positive("large_drive", large_drive) <= _positive("small_drive", small_drive):
+        raise ValueError(f"large drive {large_drive!r} is not above the small drive "
+                         f"{small_drive!r}")
+    return gain_db(small_output, small_drive) - gain_db(large_output, large_drive)
+
+
 def p1db_dbm(pin_dbm, gain_db, small_signal_gain_db):
     """Input 1-dB compression point in dBm, as (level, found).
 

@@ -1,0 +1,85 @@
+* vmcomp: vector modulator compression at 100 mV peak differential, state 0
+* ----------------------------------------------------------------------------
+* vmcomp.sp   VM compression from an ideal differential drive
+* ----------------------------------------------------------------------------
+
+.include benches/lib/code_lines.spice
+.param ph=0 g=7
+.param level=0.01 gate_bias=0.6
+
+* Gear integration damps the Q-of-10 tanks at this step, so the deck uses trap.
+.options method=trap
+
+* supply and reference
+Vsupply vsupply 0 {vdd}
+Rsupply vsupply vdd 0.5
+Iref    vdd ibias 100u
+Rref    vdd ibias 1meg
+
+* bias and decoupling
+XBIAS  ibias nbias vb vbg vbv vdd 0 gvs_bias
+XDECAP vdd 0 gvs_decap
+
+* A gain stage with idle inputs sets the VM gate bias. The control section
+* copies its output level into the drive, so the VM sees the chain's own bias.
+XREPLICA vbg vbg replica_p replica_n nbias vdd 0 gvs_gain
+
+* ideal drive, I in phase and Q lagging by 90 deg, level in volts peak differential
+Vip vip 0 dc {gate_bias} sin({gate_bias} {level/2} 2.2g 0 0 0)
+Vin vin 0 dc {gate_bias} sin({gate_bias} {level/2} 2.2g 0 0 180)
+Vqp vqp 0 dc {gate_bias} sin({gate_bias} {level/2} 2.2g 0 0 -90)
+Vqn vqn 0 dc {gate_bias} sin({gate_bias} {level/2} 2.2g 0 0 90)
+
+* core, tanks and output buffer as in the top level
+XCORE  vip vin vqp vqn t1p t1n vgp vgn t2p t2n nbias
++ i_plus_3 i_plus_2 i_plus_1 i_plus_0 i_minus_3 i_minus_2 i_minus_1 i_minus_0 i_dump_3 i_dump_2
++ i_dump_1 i_dump_0 q_plus_3 q_plus_2 q_plus_1 q_plus_0 q_minus_3 q_minus_2 q_minus_1 q_minus_0
++ q_dump_3 q_dump_2 q_dump_1 q_dump_0
++ g_on_6 g_on_5 g_on_4 g_on_3 g_on_2 g_on_1 g_on_0 g_off_6 g_off_5 g_off_4 g_off_3 g_off_2 g_off_1
++ g_off_0
++ vdd 0 gvs_core
+XTANKV vdd 0 t1p t1n gvs_tank l=5n cw=12.9e-6 rl=4.75e-6
+XACCV  t1p t1n vgp vgn vbv 0 gvs_acc cw=22e-6
+XTANKG vdd 0 t2p t2n gvs_tank l=3n cw=21.6e-6 rl=2.8e-6
+XOUT   t2p t2n nbias rf_out vdd 0 gvs_outbuf
+Rload  rf_out 0 50
+
+* estimated wire loads, as in the top level
+Cw_vip  vip    0 20f
+Cw_vin  vin    0 20f
+Cw_vqp  vqp    0 20f
+Cw_vqn  vqn    0 20f
+Cw_t1p  t1p    0 40f
+Cw_t1n  t1n    0 40f
+Cw_vgp  vgp    0 20f
+Cw_vgn  vgn    0 20f
+Cw_t2p  t2p    0 30f
+Cw_t2n  t2n    0 30f
+Cw_out  rf_out 0 50f
+
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+save vip vin t1p t1n replica_p replica_n
+
+* gate bias from the replica
+op
+let bias = v(replica_p)
+let offset_mv = 1000*(v(replica_p)-v(replica_n))
+echo "vm_gate_bias = $&bias"
+echo "replica_offset_mv = $&offset_mv"
+alterparam gate_bias=$&bias
+
+* The tank settles within about 3.5 ns, and the post reads the last 10 carrier cycles.
+foreach level 0.01 0.1
+  alterparam level=$level
+  reset
+  tran 5p 8n 0 10p
+  let drive = v(vip)-v(vin)
+  let output = v(t1p)-v(t1n)
+  wrdata vmcomp_{$level}.txt drive output
+  destroy all
+end
+.endc
+.end

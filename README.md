@@ -65,6 +65,9 @@ Two commands do all the work on a fresh machine:
 
 `make` alone builds the netlists of the xschem cells and synthesises the decoder into build/.
 
+`make -j2 crossings` runs the AC and block benches once at two crossing corners (slow transistors with fast
+passives, and fast transistors with slow passives), outside CI. Its results are in doc/crossings.md.
+
 ## 3 Files
 
 The project is laid out as follows.

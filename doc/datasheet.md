@@ -82,6 +82,12 @@ tank capacitance, and at most 0.95 % at the other corners. The noise shares at t
 the baluns, 31 % in the gain stages, 11 % in the hybrid, 6 % in the vector modulator and its tails and
 4 % in the source.
 
+The vector modulator's compression at 100 mV peak differential on its gates (vmcomp bench, state 0,
+against 10 mV) is 0.48 dB at tt, 0.59 dB at ss_cold, 0.48 dB at ss_hot and 0.54 dB at ff_cold. It misses
+the 0.3 dB budget of the design review and is listed in signoff/pending. The operating points of the AC
+benches are found by gmin stepping, because direct Newton iteration does not converge on the chain with
+its decoder.
+
 ## 5 Simulation time
 
 The transient benches were timed with `signoff sim` at tt on 2026-12-22, on 8 cores shared with other

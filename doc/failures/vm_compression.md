@@ -1,0 +1,14 @@
+# Vector modulator compression at 100 mV
+
+The vmcomp bench drives the VM gates of state 0 with an ideal 2.2 GHz differential source and compares
+the tank output at 100 mV and 10 mV peak differential. The gain falls by 0.48 dB at tt, 0.59 dB at
+ss_cold, 0.48 dB at ss_hot and 0.54 dB at ff_cold, against the 0.3 dB that the design review budgets for
+the VM. A run at tt with half the maximum step (5 ps) moved the figure by 0.003 dB.
+
+The unit pair runs at gm/Id of 13.6 at tt (12 um in 4 fingers, 0.1 mA per device), where the review
+asked for about 8. It was widened from 6 um to hold the unit tails above Vdsat at the slow corners (see
+the note on unit tail headroom), and that moved it further from the budget. A trial at tt with the pair
+back at 6 um gave 0.32 dB and cost 1.8 dB of VM gain, so width alone does not close the row without
+losing the tail headroom again.
+
+No fix is in the design yet. The row vm_compression stays in the pending list with these figures.
