@@ -9,6 +9,7 @@ The unit pair runs at gm/Id of 13.6 at tt (12 um in 4 fingers, 0.1 mA per device
 asked for about 8. It was widened from 6 um to hold the unit tails above Vdsat at the slow corners (see
 the note on unit tail headroom), and that moved it further from the budget. A trial at tt with the pair
 back at 6 um gave 0.32 dB and cost 1.8 dB of VM gain, so width alone does not close the row without
-losing the tail headroom again.
+losing the tail headroom again. A second trial at tt kept 12 um and put 200 ohm (an ideal resistor) in
+each pair source, which gave 0.24 dB and cost 2.3 dB of VM gain, and 100 ohm gave 0.33 dB for 1.2 dB.
 
 No fix is in the design yet. The row vm_compression stays in the pending list with these figures.
