@@ -14,7 +14,9 @@ Three changes brought the load down to about 245 fF on each output:
   lead runs beside the drain leads in the channel.
 
 Of the remaining load, about 95 fF goes to vss and about 115 fF couples to the pair drains inside the
-switches. The mean S21 at tt is now 5.2 dB and the RMS phase error 0.39 deg.
+switches. The mean S21 at tt was then 5.2 dB and the RMS phase error 0.39 deg. With the wider VGA pair
+(18 um) that followed, the phase bench gives 5.6 dB and 0.32 deg extracted at tt, against 11.2 dB and
+0.64 deg on the schematic.
 
 The coupling to the pair drains detunes the tank more than the same capacitance to vss would. With
 the ten core wire loads (Cw_vip to Cw_t2n) taken out of gvs_top, the phase deck at tt gave 6.4 dB in
