@@ -65,6 +65,9 @@ Two commands do all the work on a fresh machine:
 
 `make` alone builds the netlists of the xschem cells and synthesises the decoder into build/.
 
+`make -j2 crossings` runs the AC and block benches once at two crossing corners (slow transistors with fast
+passives, and fast transistors with slow passives), outside CI. Its results are in doc/crossings.md.
+
 ## 3 Files
 
 The project is laid out as follows.
@@ -74,6 +77,7 @@ The project is laid out as follows.
 | xschem/       | leaf cells as xschem schematics and symbols                              |
 | spice/        | gvs_core and gvs_top (hand-written SPICE) and the inductor model ind_q10 |
 | rtl/          | the decoder in SystemVerilog, its synthesis script and netlist writer    |
+| layout/       | the Magic script that draws gvs_core from the PDK's devices              |
 | benches/      | ngspice testbenches, their command scripts and the measurement code      |
 | signoff/      | sign-off configuration, the locked limits and the pending list           |
 | tests/        | pytest tests of the measurement code and the decoder                     |
