@@ -56,7 +56,7 @@ called a block bench.
        loads pass on, so states move by up to 3.3 deg at ff_cold.
      - A matched dummy follower drives an on-chip 50 ohm rppd through an identical DC block and series
        resistor, and vdd has 80 pF of MIM decoupling. The baluns were found to be the larger source, so
-       each balun runs from its own node behind 26 ohm with 20 pF of MIM.
+       each balun runs from its own node behind about 21 ohm with 20 pF of MIM.
      - The phase bench runs the 16 states with 0.5 ohm and with no supply resistance and prints the
        largest phase difference (supply_coupling_deg) at every corner. It is 0.34 deg at ff_cold, over
        the 0.3 deg aimed at, and is listed as pending. Nearly all of it is a shift common to every state
