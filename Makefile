@@ -11,8 +11,8 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/gvs_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout run test crossings
-all: netlists decoder layout
+.PHONY: all netlists layout extracted run test crossings
+all: netlists decoder layout extracted
 
 include rtl/decoder.mk
 
@@ -50,6 +50,16 @@ build/layout/gvs_core.gds: layout/gvs_core.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/gvs_core.log 2>&1 </dev/null
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/gvs_core.log"; exit 1; }
+
+# Extracted core with its fingers merged, the netlist that the benches simulate
+extracted: build/extracted/gvs_core_merged.spice
+
+build/extracted/gvs_core_merged.spice: build/layout/gvs_core.gds layout/merge_fingers.py \
+                                       spice/gvs_core.spice $(NETLISTS)
+	signoff extract -D core_netlist= --to build/extracted/magic --out build/signoff/extract \
+	  signoff/core.toml gvs_core >build/layout/extract.log 2>&1 || \
+	  { cat build/layout/extract.log; exit 1; }
+	python3 layout/merge_fingers.py build/extracted/magic/gvs_core.spice $@
 
 # ----------------------------------------------------------------------------
 # Whole circuit at typical, and the tests with sign-off

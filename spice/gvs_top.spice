@@ -38,28 +38,21 @@ XCORE  vip vin vqp vqn t1p t1n vgp vgn t2p t2n nbias
 + g_on_6 g_on_5 g_on_4 g_on_3 g_on_2 g_on_1 g_on_0 g_off_6 g_off_5 g_off_4 g_off_3 g_off_2 g_off_1
 + g_off_0
 + vdd vss gvs_core
-XTANKV vdd vss t1p t1n gvs_tank l=5n cw=8.4e-6  rl=4.75e-6
+* The drawn core adds about 250 fF of wiring on each tank side, so the VM
+* tank keeps only a small MIM. At cw=3 um S21 of state 0 at tt reads 10.8,
+* 11.7 and 10.6 dB at 2.0, 2.2 and 2.3 GHz with the core extracted.
+XTANKV vdd vss t1p t1n gvs_tank l=5n cw=3e-6    rl=4.75e-6
 XACCV  t1p t1n vgp vgn vbv vss gvs_acc cw=32e-6
 XTANKG vdd vss t2p t2n gvs_tank l=3n cw=21.6e-6 rl=2.8e-6
 
 * output buffer
 XOUT   t2p t2n nbias rf_out vdd vss gvs_outbuf
 
-* estimated wire loads until drawn
+* estimated wire loads outside the drawn core
 Cw_in   rf_in vss 50f
 Cw_h    h     vss 10f
 Cw_i    i     vss 10f
 Cw_q    q     vss 10f
-Cw_vip  vip   vss 20f
-Cw_vin  vin   vss 20f
-Cw_vqp  vqp   vss 20f
-Cw_vqn  vqn   vss 20f
-Cw_t1p  t1p   vss 40f
-Cw_t1n  t1n   vss 40f
-Cw_vgp  vgp   vss 20f
-Cw_vgn  vgn   vss 20f
-Cw_t2p  t2p   vss 30f
-Cw_t2n  t2n   vss 30f
 Cw_out  rf_out vss 50f
 .ends gvs_rf
 
