@@ -18,7 +18,9 @@ RPPD_TOLERANCE    = 0.05     # lone rppd noise against 4kTR, as a ratio of densi
 BALANCE_TOLERANCE = 0.01     # device totals against the simulator's own sum
 OTHER_LIMIT_PCT   = 1.0      # share of devices that no block claims
 
-# Blocks of gvs_top by instance path, first match wins
+# Blocks of gvs_top by instance path, first match wins. The vector modulator,
+# its tails and the VGA share one block, because the extracted core names its
+# devices by number.
 BLOCKS = [
     ("input_match",      "xdut.xrf.xcin."),
     ("input_match",      "xdut.xrf.xlin."),
@@ -26,10 +28,7 @@ BLOCKS = [
     ("baluns",           "xdut.xrf.xbal"),
     ("couplers",         "xdut.xrf.xacc"),
     ("gain_stages",      "xdut.xrf.xgain"),
-    ("vector_modulator", "xdut.xrf.xcore.xi"),
-    ("vector_modulator", "xdut.xrf.xcore.xq"),
-    ("vector_modulator", "xdut.xrf.xcore.xdac."),
-    ("vga",              "xdut.xrf.xcore.xv"),
+    ("core",             "xdut.xrf.xcore."),
     ("tanks",            "xdut.xrf.xtank"),
     ("output_buffer",    "xdut.xrf.xout."),
     ("bias",             "xdut.xrf.xbias."),
