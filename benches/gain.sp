@@ -51,6 +51,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let s21_re = real(2*v(rf_out))
     let s21_im = imag(2*v(rf_out))
     echo "s21 $k $code $&s21_re $&s21_im"
+    destroy all
   end
 end
 .endc

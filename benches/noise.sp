@@ -51,6 +51,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     print all > noise_devices.txt
   end
   echo "noise_state $k $&onoise_spectrum $&onoise_rsource"
+  destroy all
 end
 .endc
 .end

@@ -60,6 +60,7 @@ foreach rs 0.5 1e-6
     let s21_re = real(2*v(rf_out))
     let s21_im = imag(2*v(rf_out))
     echo "s21 $rs $k $&s21_re $&s21_im"
+    destroy all
   end
 end
 .endc

@@ -48,6 +48,7 @@ foreach code 7 0
     wrdata band_g{$code}_p{$k}.txt S_1_1 S_1_2 S_2_1 S_2_2
     sp dec 20 0.1g 20g
     wrdata wide_g{$code}_p{$k}.txt S_1_1 S_1_2 S_2_1 S_2_2
+    destroy all
   end
 end
 .endc

@@ -41,8 +41,9 @@ called a block bench.
      - Each balun output reaches its gain-stage gate through an AC coupler (cap_cmim near five times the
        gate capacitance, 20 kohm rppd to a replica bias). The follower sink is sized for 50 mV over Vdsat
        at ss_cold.
-     - The phase bench prints the gain-stage and VM gate differences and the least Vds margin of every
-       stack (balun, gain stage, VM, unit tail, VGA and output buffer) at every corner.
+     - The phase bench prints the gain-stage and VM gate differences, and the margins bench prints the
+       Vds margin of every stack (balun, gain stage, VM, unit tail, VGA and output buffer) at every
+       corner, held to 50 mV by the row vds_margin.
    * - DR-3
      - serious
      - A follower cannot give -9 dB into 50 ohm and S22 below -7 dB at once, and the tanks shift about
@@ -84,8 +85,8 @@ called a block bench.
        a small-signal reference and six levels.
        Transients use a 20 ps maximum step and save only the nodes that they measure. A bench that would
        run over 8 minutes splits its states into parallel single-thread runs.
-     - The wall time of each transient bench is recorded in the datasheet, section 5. A sideband state
-       still runs over 8 minutes, which is listed as pending.
+     - The wall and CPU time of each transient run is printed by its bench and recorded in the
+       datasheet, section 5.
    * - DR-8
      - moderate
      - The hybrid alone gives 6.2 to 8.2 dB of noise figure and the gain stage adds more, so the chain

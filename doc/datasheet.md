@@ -4,9 +4,11 @@
 
 GenVectorShifter is a 2.2 GHz active vector-modulator phase shifter on IHP SG13G2 with sg13_lv devices.
 It gives 16 phase states 22.5 deg apart and 8 gain states over 17.6 to 17.9 dB, from one 1.2 V supply
-(1.08 to 1.32 V) over 0 to 70 C. The phase and gain codes are latched on the rising edge of load, and
-the decoder asserts new control lines on that edge and releases the lines that they replace on the
-falling edge, so no unit ever loses its current path during a change.
+(1.08 to 1.32 V) over 0 to 70 C. The phase and gain codes are latched on the rising edge of load. The
+decoder registers the 7 code bits and drives each control line from the decode of the registered code
+ORed with the decode of a copy delayed by three kept delay cells, so new lines assert on the edge and the
+lines they replace release about 1 ns later, whatever load does next. No unit loses its current path
+during a change.
 
 An RC-CR hybrid (100.15 ohm, 729.5 fF, w R C of 1.010 at tt) splits the input, which a 3.6 nH series
 inductor matches to 50 ohm. Each hybrid output drives an active balun (a common-source stage and a
