@@ -86,7 +86,7 @@ called a block bench.
        Transients use a 20 ps maximum step and save only the nodes that they measure. A bench that would
        run over 8 minutes splits its states into parallel single-thread runs.
      - The wall and CPU time of each transient run is printed by its bench and recorded in the
-       datasheet, section 5.
+       datasheet, section 6.
    * - DR-8
      - moderate
      - The hybrid alone gives 6.2 to 8.2 dB of noise figure and the gain stage adds more, so the chain
@@ -133,7 +133,7 @@ called a block bench.
      - A smaller decoder (DR-16), AC benches that step their codes with alter instead of a fresh parse,
        and transient runs sized to the cores.
      - CI's wall time is recorded in the README, and each transient bench's CPU time per run in the
-       datasheet, section 5.
+       datasheet, section 6.
    * - DR-14
      - serious
      - A 5-unit line carries about 0.18 pF of switch gates. With an OR2_1 driver its edge takes 1.1 ns
@@ -161,4 +161,4 @@ called a block bench.
        copy of DR-11 (1050 transistors). A maximum step above 20 ps is taken only where a recorded
        comparison with a 5 ps reference allows it.
      - The synthesis log gives the cell count. The step comparison is recorded in the datasheet,
-       section 5.
+       section 6.

@@ -26,44 +26,60 @@ The block diagram is shown below.
 
 ## 1 Results
 
-Every figure below comes from the schematic (xschem netlists and hand-written SPICE, with estimated wire
-loads) at the typical corner (tt, 1.2 V, 27 C), from the `signoff sim` run of the named bench on
-2026-12-22 without mismatch, except the sideband, which comes from the `signoff run` of `.ci/run` in a
-fresh clone on the same day. The figures at the other corners are in the datasheet (doc/datasheet.md).
+Every figure below comes from the `signoff run` of `.ci/run` in a fresh clone on 2026-12-23 at the
+typical corner (tt, 1.2 V, 27 C), without mismatch. gvs_core (the vector modulator, its unit tails and
+the VGA) is simulated from its extracted layout, and the other blocks from their schematics with
+estimated wire loads. The figures at the other corners are in the datasheet (doc/datasheet.md).
 
 | Row                                 | Limit         | Figure at tt   | Bench    |
 |-------------------------------------|---------------|----------------|----------|
-| RMS phase error, 2.2 GHz            | 5 deg max     | 0.73 deg       | phase    |
-| RMS gain error, 2.2 GHz             | 1 dB max      | 0.13 dB        | phase    |
-| Lowest S21, 2.0 to 2.3 GHz          | 4 dB min      | 8.0 dB         | sparam   |
+| RMS phase error, 2.2 GHz            | 5 deg max     | 0.70 deg       | phase    |
+| RMS gain error, 2.2 GHz             | 1 dB max      | 0.14 dB        | phase    |
+| Lowest S21, 2.0 to 2.3 GHz          | 4 dB min      | 10.1 dB        | sparam   |
 | Highest S11, 2.0 to 2.3 GHz         | -7 dB max     | -15.1 dB       | sparam   |
-| Highest S22, 2.0 to 2.3 GHz         | -7 dB max     | -11.1 dB       | sparam   |
+| Highest S22, 2.0 to 2.3 GHz         | -7 dB max     | -11.7 dB       | sparam   |
 | Least mu, 0.1 to 20 GHz             | 1 min         | 1.23           | sparam   |
-| Gain control range                  | 15 dB min     | 17.8 dB        | gain     |
-| Phase drift across the gain codes   | 5 deg max     | 3.2 deg        | gain     |
+| Gain control range                  | 15 dB min     | 17.6 dB        | gain     |
+| Phase drift across the gain codes   | 5 deg max     | 7.7 deg (1)    | gain     |
 | States landed in the walk           | 17 min        | 17             | walk     |
 | Supply power                        | 40 mW max     | 34.8 mW        | walk     |
-| Sideband at 20 MHz offset           | -36 dBc max   | -36.5 dBc      | sideband |
-| Input P1dB (stretch)                | -20 dBm min   | -19.8 dBm (1)  | p1db     |
+| Sideband at 20 MHz offset           | -36 dBc max   | -38.8 dBc      | sideband |
+| Input P1dB (stretch)                | -20 dBm min   | -21.5 dBm      | p1db     |
 | Noise figure (stretch)              | 12 dB max     | 14.7 dB        | noise    |
 
-(1) This run may predate the last change to the VM unit pair (12 um), and the tt run of the sign-off
-timed out, so this figure is not yet confirmed on the current netlist.
+(1) Missed with the core extracted (3.2 deg with the schematic core). The coupling between the drawn
+core's signal nets is the cause, and the row is listed in signoff/pending.
 
-Rows not met or not built yet are listed in signoff/pending, which CI prints.
+The drawn core passes the PDK's KLayout DRC with no error and matches its schematic in LVS, and its own
+row (RMS phase error of the 16 states on gvs_core alone, extracted) is met at every corner in
+signoff/core.toml. Rows not met or not built yet are listed in signoff/pending, which CI prints.
+
+CI (`.ci/run`) took 3755 s (62.6 minutes) of wall time in a fresh clone on 8 cores with an empty HOME on
+2026-12-23, over the 60 minutes aimed at. signoff/core.toml ended SIGNOFF PASS. signoff/gvs.toml
+ended SIGNOFF FAIL, because four items that failed in that run were not yet listed in signoff/pending:
+gain_phase_drift and function (missed with the core extracted), and gain_range and gain_step_error
+(not measured at ss_cold, where one operating point of the gain bench failed and its run reached the
+time-out). They were added to the list after the run, and CI has not been run again since. The
+sideband bench (64 runs of about 125 s of CPU each) and the phase bench with its 32 mismatch samples
+take most of the time.
 
 ## 2 Set-up
 
 The project needs the installed `signoff` command, which is its sign-off. Its last line is the verdict,
-and only SIGNOFF PASS is signed off. The other tools are ngspice 45, xschem, Yosys, Icarus Verilog and
-Python 3 with numpy, scipy and pytest, with the IHP SG13G2 PDK under $PDK_ROOT.
+and only SIGNOFF PASS is signed off. The other tools are ngspice 45, xschem, Yosys, Icarus Verilog,
+Magic, Netgen and KLayout, and Python 3 with numpy, scipy and pytest, with the IHP SG13G2 PDK under
+$PDK_ROOT.
 
 Two commands do all the work on a fresh machine:
 
     make run     # the whole circuit at tt, with the decoder, printing the state table
     make test    # the tests, then signoff run on every configuration in signoff/
 
-`make` alone builds the netlists of the xschem cells and synthesises the decoder into build/.
+`make` alone builds the netlists of the xschem cells, synthesises the decoder, draws gvs_core
+(build/layout/gvs_core.gds) and extracts it. Magic's extraction gives every finger of a transistor as a
+device of its own, and layout/merge_fingers.py merges them back, drops the shorted dummies and grounds
+coupling capacitors under 0.5 fF at both ends, so the benches simulate 402 core transistors instead of
+1768. That netlist is the one that both sign-off configurations simulate as gvs_core.
 
 `make -j2 crossings` runs the AC and block benches once at two crossing corners (slow transistors with fast
 passives, and fast transistors with slow passives), outside CI. Its results are in doc/crossings.md.
@@ -77,7 +93,7 @@ The project is laid out as follows.
 | xschem/       | leaf cells as xschem schematics and symbols                              |
 | spice/        | gvs_core and gvs_top (hand-written SPICE) and the inductor model ind_q10 |
 | rtl/          | the decoder in SystemVerilog, its synthesis script and netlist writer    |
-| layout/       | the Magic script that draws gvs_core from the PDK's devices              |
+| layout/       | the Magic script that draws gvs_core, and the finger merge of its extraction |
 | benches/      | ngspice testbenches, their command scripts and the measurement code      |
 | signoff/      | sign-off configuration, the locked limits and the pending list           |
 | tests/        | pytest tests of the measurement code and the decoder                     |

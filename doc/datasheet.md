@@ -37,75 +37,154 @@ The top cell gvs_top has the pins listed below.
 
 ## 3 Performance
 
-The table below gives the specification's rows at the four corners, from the schematic with estimated
-wire loads and without mismatch. The phase, sparam and gain figures come from `signoff sim` runs of each
-bench at all four corners on 2026-12-22. The walk, p1db, noise and vgacap figures come from `signoff sim`
-runs of those benches on the same day, at the corners given. A dash marks a corner that the bench was not
-run at outside CI. The P1dB figure at tt may come from a run made before the VM unit pair was widened to
-12 um. The other three P1dB corners were run after that change.
+The table below gives the specification's rows at the four corners from the `signoff run` of `.ci/run`
+in a fresh clone on 2026-12-23, with gvs_core simulated from its extraction (fingers merged) and the
+other blocks from the schematic with estimated wire loads, without mismatch. A dash marks a corner that
+the row is not judged at.
 
 | Row                               | Limit        | tt       | ss_cold  | ss_hot   | ff_cold  |
 |-----------------------------------|--------------|----------|----------|----------|----------|
-| RMS phase error (deg)             | 5 max        | 0.73     | 3.77     | 3.93     | 4.24     |
-| RMS gain error (dB)               | 1 max        | 0.13     | 0.57     | 0.60     | 0.63     |
-| Lowest S21, 2.0 to 2.3 GHz (dB)   | 4 min        | 8.03     | 8.00     | 5.68     | 7.05     |
+| RMS phase error (deg)             | 5 max        | 0.70     | 3.53     | 3.69     | 4.43     |
+| RMS gain error (dB)               | 1 max        | 0.14     | 0.54     | 0.56     | 0.66     |
+| Lowest S21, 2.0 to 2.3 GHz (dB)   | 4 min        | 10.05    | 9.93     | 7.40     | 9.50     |
 | Highest S11 (dB)                  | -7 max       | -15.1    | -16.6    | -16.5    | -12.8    |
-| Highest S22 (dB)                  | -7 max       | -11.1    | -11.8    | -12.5    | -10.0    |
-| Least mu, 0.1 to 20 GHz           | 1 min        | 1.23     | 1.28     | 1.29     | 1.18     |
-| Gain range (dB)                   | 15 min       | 17.79    | 17.71    | 17.64    | 17.90    |
-| Phase drift across gain (deg)     | 5 max        | 3.17     | 2.36     | 2.61     | 3.23     |
-| Walk, states landed               | 17 min       | 17       | 17       | 17       | 17       |
-| Sideband, worst state (dBc)       | -36 max      | -36.49   | -34.57   | -35.55   | -36.87   |
-| Supply power (mW)                 | 40 max       | 34.8     | -        | 28.7     | -        |
-| Input P1dB, stretch (dBm)         | -20 min      | -19.8    | -21.3    | -19.4    | -21.2    |
+| Highest S22 (dB)                  | -7 max       | -11.7    | -12.9    | -13.4    | -10.5    |
+| Least mu, 0.1 to 20 GHz           | 1 min        | 1.23     | 1.28     | 1.29     | 1.17     |
+| Gain range (dB)                   | 15 min       | 17.62    | n.m. (2) | 17.51    | 17.77    |
+| Phase drift across gain (deg)     | 5 max        | 7.74 (1) | n.m. (2) | 7.11 (1) | 7.77 (1) |
+| Walk, states landed               | 17 min       | 17       | 17       | 16 (1)   | 17       |
+| Sideband, worst state (dBc)       | -36 max      | -38.75   | -36.60   | -37.57   | -40.08   |
+| Supply power (mW)                 | 40 max       | 34.8     | -        | -        | -        |
+| Input P1dB, stretch (dBm)         | -20 min      | -21.5    | -23.4    | -21.1    | -23.4    |
 | Noise figure, stretch (dB)        | 12 max       | 14.7     | -        | -        | -        |
 
-The hybrid's w R C moves by about 20 % over the passive corners, and that alone accounts for most of the
-RMS phase error away from tt. The walk and sideband rows at every corner come from the `signoff run` of
-`.ci/run` in a fresh clone on 2026-12-22, which also ran 32 mismatch samples of the phase bench at tt
-(RMS phase error 0.70 to 0.96 deg). The sideband misses the limit at ss_cold and ss_hot.
+(1) Missed with the core extracted, and listed in signoff/pending. (2) Not measured, because the
+operating point of phase state 5 at gain code 4 failed at ss_cold and its run reached the time-out.
+
+On the schematic core the drift was 3.2 deg at tt. The coupling capacitance between the drawn core's
+signal nets moves the phase as VGA units are switched off, and lets the switched-off units feed
+through, so gain code 0 at ss_hot lies 15.0 dB below code 7 in the walk against the 18.1 +/- 3 dB that
+the walk expects (doc/failures, note on the phase drift with the core extracted).
+
+The same run simulated 32 mismatch samples of the phase bench at tt, whose RMS phase error lies between
+0.65 and 0.85 deg. The hybrid's w R C moves by about 20 % over the passive corners, and that alone
+accounts for most of the RMS phase error away from tt. The supply power in the walk is 27.7 mW at
+ss_cold, 28.8 mW at ss_hot and 41.7 mW at ff_cold (1.32 V), where no row applies.
 
 ## 4 Design review checks
 
-The operating-point checks of the phase bench at the four corners are given below. The offsets are taken
-without mismatch, so they show that the DC paths are symmetric. The least Vds margin is the smallest
-Vds - Vdsat of the balun, gain-stage, VM, unit-tail, VGA and output devices.
+The operating-point checks at the four corners are given below, from the same CI run. The offsets come
+from the phase bench without mismatch, so they show that the DC paths are symmetric. The margins bench
+gives the least Vds - Vdsat over the balun, gain-stage, VM, unit-tail, VGA and output devices, with
+gvs_core from its schematic, because the extraction adds capacitance only and leaves the operating
+point as it is.
 
-| Figure                            | tt       | ss_cold  | ss_hot   | ff_cold  |
-|-----------------------------------|----------|----------|----------|----------|
-| v(i) - v(vb) (mV)                 | -0.0002  | -0.0001  | -0.0001  | -0.0004  |
-| v(q) - v(vb) (mV)                 | 0.0000   | 0.0000   | 0.0000   | 0.0000   |
-| Least Vds margin (mV)             | 66       | 32       | 25       | 65       |
-| Phase change, 0.5 ohm to 0 (deg)  | 0.50     | 0.50     | 0.48     | 0.57     |
+| Figure                                | tt       | ss_cold  | ss_hot   | ff_cold  |
+|---------------------------------------|----------|----------|----------|----------|
+| v(i) - v(vb) (mV)                     | -0.0002  | -0.0001  | -0.0001  | -0.0005  |
+| v(q) - v(vb) (mV)                     | 0.0000   | 0.0000   | 0.0000   | 0.0000   |
+| Least Vds margin (mV), 50 min         | 77.6     | 54.0     | 38.9 (1) | 64.7     |
+| Stack with the least margin           | VGA tail | VGA pair | VGA tail | VM pair  |
+| Phase change, 0.5 ohm to 0 (deg)      | 0.32     | 0.32     | 0.32     | 0.33     |
+| VM compression at 100 mV (dB), 0.3 max | 0.52 (1) | 0.66 (1) | 0.53 (1) | 0.52 (1) |
 
-The least margin at the slow corners belongs to the VGA unit pairs and tails. The VGA input capacitance
-per side (vgacap bench) is 273.9 fF at code 0 and 284.1 fF at code 7 at tt, a change of 0.97 % of the VM
-tank capacitance, and at most 0.95 % at the other corners. The noise shares at tt in state 0 are 41 % in
-the baluns, 31 % in the gain stages, 11 % in the hybrid, 6 % in the vector modulator and its tails and
-4 % in the source.
+(1) Missed, and listed in signoff/pending.
 
-The vector modulator's compression at 100 mV peak differential on its gates (vmcomp bench, state 0,
-against 10 mV) is 0.48 dB at tt, 0.59 dB at ss_cold, 0.48 dB at ss_hot and 0.54 dB at ff_cold. It misses
-the 0.3 dB budget of the design review and is listed in signoff/pending. The operating points of the AC
-benches are found by gmin stepping, because direct Newton iteration does not converge on the chain with
-its decoder.
+The phase change with the supply resistance is almost entirely a shift common to the 16 states, from the
+12.5 mV DC drop across the 0.5 ohm, and its spread about that shift was 0.014 deg at ff_cold. The
+operating points of the AC benches are found by gmin stepping, because direct Newton iteration diverges
+on the decoder's gate chains. The noise shares at tt in state 0 are 42 % in the baluns, 32 % in the gain
+stages, 11 % in the hybrid, 7 % in the drawn core and 4 % in the source.
 
-## 5 Simulation time
+The walk checks each code change that the decoder makes before it breaks. The table below gives, for the
+2 to 10 step and for the 0 to 8 step with load held high for 50 ns, the time from the load edge to the
+last new line reaching 93 % of vdd and to the first replaced line leaving it, the lowest tail voltage of
+the changed units, and where the held-load step lands 10 ns after the edge.
 
-The transient benches were timed with `signoff sim` at tt on 2026-12-22, on 8 cores shared with other
-runs. The walk runs in four chunks, each from reset, and the sideband and p1db benches run one ngspice
-per phase state.
+| Figure                                   | tt          | ss_cold     | ss_hot      | ff_cold     |
+|------------------------------------------|-------------|-------------|-------------|-------------|
+| 2 to 10: arrive / release (ns)           | 0.95 / 1.79 | 1.47 / 2.58 | 1.46 / 2.72 | 0.65 / 1.28 |
+| 0 to 8, load high: arrive / release (ns) | 1.01 / 1.78 | 1.57 / 2.56 | 1.57 / 2.69 | 0.69 / 1.27 |
+| Release ratio, worse step (1.5 min)      | 1.76        | 1.63        | 1.72        | 1.82        |
+| Lowest tail voltage (V, 0.15 min)        | 0.361       | 0.202       | 0.225       | 0.508       |
+| Held-load step against state 8           | 0.4 deg, 0.00 dB | 2.5 deg, 0.28 dB | 1.9 deg, 0.28 dB | 0.7 deg, -0.04 dB |
 
-| Bench    | Runs       | Longest run             | Bench wall time |
-|----------|------------|-------------------------|-----------------|
-| walk     | 4 chunks   | 272 s (tt), 342 s (ss_hot) | 481 s (tt)   |
-| sideband | 16 states  | 600 to 725 s (tt)       | 3967 s (tt)     |
-| p1db     | 16 states  | 57 s alone (tt)         | 401 s (tt)      |
+## 5 Drawn core
 
-A sideband state runs over the 8 minutes allowed for one run, because the decoder carries about 2500
-transistors against about 1400 planned. This is listed in signoff/pending.
+The core (gvs_core) holds the 26 VM slices, their 26 unit tails and the 24 VGA units. It is drawn by
+layout/gvs_core.tcl from the PDK's Magic device generators, and every size is a variable at the top of
+the script. The layout is shown below (doc/gvs_core_layout.png, written by doc/gvs_core_layout.py).
 
-## 6 Changes from the published design
+![gvs_core layout](gvs_core_layout.png)
+
+The slices are placed in the order I Q Q I, each directly above its tail. The 26 tails sit in one row in
+the middle of three rows of tail devices, so the active row has a dummy row above and below it and
+dummies at both ends (58 dummies in all). The I and Q centroids differ by 1/13 of a pitch, the least
+that 13 units in a row allow, and the single-unit segments sit on the centre line. The VGA units are
+spread by group, with the a side on t1p and t2p and the b side on t1n and t2n. Every port is labelled on
+Metal3, and the tail nets ti0 to ti12 and tq0 to tq12 are labelled so that the walk can probe them.
+
+The figures of the drawn core are listed below. They come from the `signoff run` of signoff/core.toml in
+CI, except the wiring capacitance per net, which comes from the extraction of 2026-12-23.
+
+| Figure                                   | Value                                   |
+|------------------------------------------|-----------------------------------------|
+| Area                                     | 47,635 um2 (316.7 um x 150.4 um)        |
+| KLayout DRC errors                       | 0                                       |
+| LVS                                      | match, 406 devices and 51 ports         |
+| Extracted wiring capacitance             | 5031 fF                                 |
+| Wiring on t1p, t1n                       | 248 fF each                             |
+| Wiring on t2p, t2n / vgp, vgn / vip..vqn | 77 to 79 fF / 87 to 89 fF / 53 to 59 fF |
+
+The wiring on t1p and t1n is about six times the estimate that the schematic carried, so the VM tank
+keeps only a 3 um MIM (cw = 3 um), which centres S21 of state 0 at tt at 10.8, 11.7 and 10.6 dB at 2.0,
+2.2 and 2.3 GHz with the core extracted. The estimated wire loads that the core now covers were
+removed from gvs_top, and the loads between the other blocks stay.
+
+The locked row phase_rms of the drawn core is judged by signoff/core.toml on gvs_core alone, because
+every block of a bench in that configuration must be drawn. Its bench (benches/core_phase) drives the
+VM inputs in ideal quadrature, loads each output with 5 nH in parallel with 300 ohm, and sets nbias by
+secant steps for 5.2 mA of VM tail current. The whole circuit's benches in signoff/gvs.toml simulate the
+same extracted core, so every row of section 3 is measured with it. The row's figures in the CI run
+are listed below.
+
+| Figure                                  | tt     | ss_cold | ss_hot | ff_cold |
+|-----------------------------------------|--------|---------|--------|---------|
+| RMS phase error, gvs_core alone (deg)   | 0.59   | 0.48    | 0.58   | 0.58    |
+| RMS gain error, gvs_core alone (dB)     | 0.070  | 0.069   | 0.070  | 0.071   |
+| nbias for 5.2 mA of VM tail current (V) | 0.365  | 0.436   | 0.403  | 0.324   |
+
+## 6 Simulation time
+
+The transient benches run their states as single-thread ngspice runs, up to four at once, and print the
+wall and CPU time of every run (run_s lines in their command.log). The decoder carries 1050 transistors
+(200 kit cells), because only the 7 code bits are registered. The AC benches carry the decoder with its
+7 flops held as kit buffers (854 transistors) and step their codes with alter, so each deck is parsed
+once and keeps one mismatch draw for all its states.
+
+The CPU time per run below comes from the `signoff run` of `.ci/run` in a fresh clone on 2026-12-23,
+with the core extracted.
+
+| Bench    | Runs a corner         | CPU time per run, tt / ss_cold / ss_hot / ff_cold (mean) | Longest run |
+|----------|-----------------------|-----------------------------------------------------------|-------------|
+| walk     | 5 (4 chunks and hold) | 70 / 72 / 69 / 69 s                                       | 86 s        |
+| sideband | 16 states             | 125 / 125 / 124 / 125 s                                   | 135 s       |
+| p1db     | 16 states             | 78 s at tt alone (schematic core); 1147 to 1217 s of wall time a corner in CI, 3 at once | -   |
+
+The sideband bench uses a 30 ps maximum step, chosen by the comparison below of phase state 0 at
+ss_cold (schematic core, 2026-12-23) against a 5 ps reference. The walk and p1db keep 20 ps.
+
+| Maximum step | Sideband, state 0 | Difference to 5 ps | CPU time of the run |
+|--------------|-------------------|--------------------|---------------------|
+| 5 ps         | -35.81 dBc        | -                  | 431 s               |
+| 20 ps        | -35.66 dBc        | 0.15 dB            | 127 s               |
+| 30 ps        | -35.57 dBc        | 0.24 dB            | 85 s                |
+| 40 ps        | -35.45 dBc        | 0.36 dB            | 69 s                |
+
+A 40 ps step misses the 0.3 dB allowed against the reference, so it is not used. The coarser steps read
+the sideband higher, which errs on the safe side.
+
+## 7 Changes from the published design
 
 The published design (A Variable High Gain and High Dynamic Range CMOS Phase Shifter for Phased Array
 Antenna Applications, sections 5 and 6) sets the vector modulator's weights and the VGA's gain with
