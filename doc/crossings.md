@@ -22,7 +22,9 @@ vgacap are the block benches of the vector modulator and the VGA.
 ## 2 Results
 
 The table below gives every figure that the crossing runs printed for a row, from the schematic with
-estimated wire loads and without mismatch. The runs were made with `make -j2 crossings` on 2026-12-23.
+estimated wire loads and without mismatch. The runs were made with `make -j2 crossings` on 2026-12-23,
+before the tail-bias, balun-supply and VGA pair changes and before gvs_core was simulated from its
+layout. They have not been repeated on the current design.
 
 | Row                               | Limit     | ss_cold_bcs | ff_hot_wcs | Bench  |
 |-----------------------------------|-----------|-------------|------------|--------|
