@@ -5,7 +5,6 @@
 
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -151,15 +150,8 @@ def read_states(text):
 
 def main():
     header, netlist, folder = tr.signoff_paths()
-    path = folder / "core_phase.sp"
-    path.write_text(deck(header, netlist))
+    tr.run_decks({"core_phase": deck(header, netlist)}, folder, 1)
     log = folder / "core_phase.log"
-    with open(log, "w") as output:
-        code = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output,
-                              stderr=subprocess.STDOUT, check=False).returncode
-    faults = tr.log_faults(log)
-    if code != 0 or faults:
-        raise RuntimeError(f"ngspice exit {code}, {'; '.join(faults[:3]) or 'no message'}")
     text = log.read_text(errors="replace")
     match = re.search(r"^vm_tail (\S+) nbias (\S+)$", text, re.M)
     if not match:

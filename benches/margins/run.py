@@ -5,7 +5,6 @@
 
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -94,15 +93,8 @@ def read_margins(text):
 
 def main():
     header, netlist, folder = tr.signoff_paths()
-    path = folder / "margins.sp"
-    path.write_text(deck(header, netlist))
+    tr.run_decks({"margins": deck(header, netlist)}, folder, 1)
     log = folder / "margins.log"
-    with open(log, "w") as output:
-        code = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output,
-                              stderr=subprocess.STDOUT, check=False).returncode
-    faults = tr.log_faults(log)
-    if code != 0 or faults:
-        raise RuntimeError(f"ngspice exit {code}, {'; '.join(faults[:3]) or 'no message'}")
     margins = read_margins(log.read_text(errors="replace"))
     for name, _ in STACKS:
         print(f"margin_{name}_mv = {margins[name]:.4g}")
