@@ -90,9 +90,9 @@ test: all
 	  echo "signoff run signoff/$${entry#*:}.toml"; \
 	  cat build/logs/signoff_$${entry#*:}.log; \
 	done; \
+	echo "Open items (signoff/pending):"; \
+	grep -v '^#' signoff/pending | grep -v '^ *$$'; \
 	exit $$status
-	@echo "Open items (signoff/pending):"
-	@grep -v '^#' signoff/pending | grep -v '^ *$$'
 
 # ----------------------------------------------------------------------------
 # Crossing corners, outside CI

@@ -121,7 +121,7 @@ proc gate_to {dev x y ytrack} {
 }
 
 # Source strap of a switch straight up to the pair drain riser at x_riser,
-# over the device, so that no source lead runs beside the drain leads
+# over the device, so that no source wire runs beside the drain wires
 proc source_up {dev x y x_riser} {
     foreach bar [dict get $dev bars] {
         lassign $bar dx kind

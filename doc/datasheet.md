@@ -3,7 +3,7 @@
 ## 1 Description
 
 GenVectorShifter is a 2.2 GHz active vector-modulator phase shifter on IHP SG13G2 with sg13_lv devices.
-It gives 16 phase states 22.5 deg apart and 8 gain states over 17.6 to 17.9 dB, from one 1.2 V supply
+It gives 16 phase states 22.5 deg apart and 8 gain states over 17.5 to 17.8 dB (gain bench in CI, core extracted), from one 1.2 V supply
 (1.08 to 1.32 V) over 0 to 70 C. The phase and gain codes are latched on the rising edge of load. The
 decoder registers the 7 code bits and drives each control line from the decode of the registered code
 ORed with the decode of a copy delayed by three kept delay cells, so new lines assert on the edge and the
@@ -91,7 +91,7 @@ point as it is.
 (1) Missed, and listed in signoff/pending.
 
 The phase change with the supply resistance is almost entirely a shift common to the 16 states, from the
-12.5 mV DC drop across the 0.5 ohm, and its spread about that shift was 0.014 deg at ff_cold. The
+12.5 mV DC drop across the 0.5 ohm, and its spread about that shift was 0.014 deg at ff_cold (a one-state AC deck of the schematic, before the core was drawn). The
 operating points of the AC benches are found by gmin stepping, because direct Newton iteration diverges
 on the decoder's gate chains. The noise shares at tt in state 0 are 42 % in the baluns, 32 % in the gain
 stages, 11 % in the hybrid, 7 % in the drawn core and 4 % in the source.

@@ -2,8 +2,8 @@
 
 After the guard rings were moved, the kit deck still gave M2.b errors in two places.
 
-The gate leads left the gate strap at the centre of each device, 0.055 um from the small Metal2 tabs
-that the generator draws around each gate via. The lead now leaves over one gate contact, where it
+The gate wires left the gate strap at the centre of each device, 0.055 um from the small Metal2 tabs
+that the generator draws around each gate via. Each gate wire now leaves over one gate contact, where it
 covers a tab exactly.
 
 On the 0.5 um tail devices the generator's drain and source straps cover the whole finger and end
