@@ -12,7 +12,12 @@
 * iteration diverges from its zero start at every corner. It fails on the decoder's gate
 * chains (five kit inverters in a row already do, and the kit's PSP model has no
 * voltage limiting) and, at ff_cold and ss_hot, on the analog chain alone.
-.options noopiter
+* rshunt puts 1 nS from every node to ground, gminfactor=3 takes smaller gmin steps
+* and pivrel=1e-2 picks larger pivots: with less, gmin and source stepping failed on
+* some code pairs at ss_cold and ff_cold (doc/failures/gain_operating_point.md). The
+* shunts on the devices' internal nodes pull the VGA and gain-stage gates about
+* 3 mV down through their bias resistors.
+.options noopiter rshunt=1e9 gminfactor=3 pivrel=1e-2
 
 * supply, reference and ports
 Vsupply vsupply 0 {vdd}
@@ -27,6 +32,7 @@ XDUT rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n ibias vdd 0 gvs_top
 
 .control
 set noaskquit
+set num_threads=1
 
 * 16 phase states, 8 gain codes each
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

@@ -12,7 +12,12 @@
 * iteration diverges from its zero start at every corner. It fails on the decoder's gate
 * chains (five kit inverters in a row already do, and the kit's PSP model has no
 * voltage limiting) and, at ff_cold and ss_hot, on the analog chain alone.
-.options noopiter
+* rshunt puts 1 nS from every node to ground, gminfactor=3 takes smaller gmin steps
+* and pivrel=1e-2 picks larger pivots: with less, gmin and source stepping failed on
+* some code pairs at ss_cold and ff_cold (doc/failures/gain_operating_point.md). The
+* shunts on the devices' internal nodes pull the VGA and gain-stage gates about
+* 3 mV down through their bias resistors.
+.options noopiter rshunt=1e9 gminfactor=3 pivrel=1e-2
 
 * supply, reference and ports
 Vsupply vsupply 0 {vdd}
@@ -27,6 +32,7 @@ XDUT rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n ibias vdd 0 gvs_top
 
 .control
 set noaskquit
+set num_threads=1
 
 * operating point, state 0
 op
@@ -43,9 +49,8 @@ echo "gate_offset_gain_q_mv = $&gate_offset_gain_q_mv"
 echo "gate_offset_vm_i_mv = $&gate_offset_vm_i_mv"
 echo "gate_offset_vm_q_mv = $&gate_offset_vm_q_mv"
 
-* 16 phase states, then again with no supply resistance
-foreach rs 0.5 1e-6
-  alter rsupply = $rs
+* 16 phase states
+foreach rs 0.5
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let code_now = $k
     let bit_3 = floor(code_now/8)

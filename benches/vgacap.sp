@@ -49,6 +49,7 @@ Cw_out  rf_out 0 50f
 
 .control
 set noaskquit
+set num_threads=1
 
 * gain codes 0 and 7
 foreach code 0 7

@@ -59,6 +59,7 @@ Cw_out  rf_out 0 50f
 
 .control
 set noaskquit
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vip vin t1p t1n replica_p replica_n

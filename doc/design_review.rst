@@ -58,8 +58,9 @@ called a block bench.
      - A matched dummy follower drives an on-chip 50 ohm rppd through an identical DC block and series
        resistor, and vdd has 80 pF of MIM decoupling. The baluns were found to be the larger source, so
        each balun runs from its own node behind about 21 ohm with 20 pF of MIM.
-     - The phase bench runs the 16 states with 0.5 ohm and with no supply resistance and prints the
-       largest phase difference (supply_coupling_deg) at every corner. It is 0.35 deg at ff_cold, over
+     - The supply bench runs the 16 states with 0.5 ohm and with no supply resistance and prints the
+       largest phase difference (supply_coupling_deg) at every corner (until 2026-12-23 this ran inside
+       the phase bench, also on its 32 mismatch samples). It is 0.35 deg at ff_cold, over
        the 0.3 deg aimed at, and is listed as pending. Nearly all of it is a shift common to every state
        from the 12.5 mV DC drop across the 0.5 ohm, and the spread about that shift is 0.014 deg.
    * - DR-5

@@ -10,7 +10,7 @@ set vm_switch_w    10;    set vm_switch_l    0.13;  set vm_switch_ng    2   ;# g
 set tail_w         48;    set tail_l         0.5;   set tail_ng         8   ;# gvs_dac units and dummies
 set vga_pair_w     18;    set vga_pair_l     0.13;  set vga_pair_ng     6   ;# gvs_vgaunit M1, M2
 set vga_tail_w     48;    set vga_tail_l     0.5;   set vga_tail_ng     8   ;# gvs_vgaunit M3
-set vga_switch_w   4;     set vga_switch_l   0.13;  set vga_switch_ng   1   ;# gvs_vgaunit S1 to S4
+set vga_switch_w   6;     set vga_switch_l   0.13;  set vga_switch_ng   1   ;# gvs_vgaunit S1 to S6
 
 # ============================================================================
 # Floorplan
@@ -98,6 +98,24 @@ proc place {dev x y} {
     getcell [dict get $dev cell] child 0 0
 }
 
+# The same device mirrored left to right about its origin: its bars and gate
+# lie at the negated offsets
+proc place_mirrored {dev x y} {
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    getcell [dict get $dev cell] h child 0 0
+}
+
+proc mirrored {dev} {
+    set bars {}
+    foreach bar [dict get $dev bars] {
+        lassign $bar dx kind
+        lappend bars [list [expr {-$dx}] $kind]
+    }
+    dict set dev bars $bars
+    dict set dev gate_x [expr {-[dict get $dev gate_x]}]
+    return $dev
+}
+
 # Strap the bars of one kind (D or S) from a device at (x, y) to a track
 proc bars_to {dev x y kind ytrack} {
     set xs {}
@@ -182,6 +200,7 @@ set vm_switch   [device $vm_switch_w $vm_switch_l $vm_switch_ng bottom]
 set vm_switch_dn [device $vm_switch_w $vm_switch_l $vm_switch_ng top]
 set vga_pair    [device $vga_pair_w $vga_pair_l $vga_pair_ng top]
 set vga_switch  [device $vga_switch_w $vga_switch_l $vga_switch_ng bottom]
+set vga_neutral [mirrored $vga_switch]
 
 load gvs_core
 
@@ -194,6 +213,8 @@ set pitch [expr {max([width $tail_dn], [width $tail_up]) + $device_gap}]
 set pitch [expr {max($pitch, 2 * $half_cell)}]
 set pitch [expr {ceil($pitch / 0.04) * 0.04}]
 set quarter [expr {$pitch / 4.0}]
+# centre of a VGA on switch and of its mirrored neutralising switch from the riser
+set neutral_offset [expr {ceil(([width $vga_switch] + $device_gap) / 2.0 / 0.04) * 0.04}]
 
 set slices [llength $vm_order]
 set units  [llength $vga_order]
@@ -337,16 +358,30 @@ for {set u 0} {$u < $units} {incr u} {
     foreach side {a b} sign {-1 1} {
         set xd [expr {$x + $sign * $quarter}]
         place $vga_pair $xd $y_vga_pair
-        place $vga_switch $xd $y_vga_on
         place $vga_switch $xd $y_vga_off
 
         gate_to $vga_pair $xd $y_vga_pair $track(v2.[expr {$side eq "a" ? "vgp" : "vgn"}])
         lappend vtail_xs {*}[bars_to $vga_pair $xd $y_vga_pair S $track(v1.vtail)]
         piece $track(v1.dadb) [concat [bars_to $vga_pair $xd $y_vga_pair D $track(v1.dadb)] $xd]
 
-        gate_to $vga_switch $xd $y_vga_on $track(v2.$on_line)
-        bars_to $vga_switch $xd $y_vga_on D $track(v3.[expr {$side eq "a" ? "t2p" : "t2n"}])
-        source_up $vga_switch $xd $y_vga_on $xd
+        # The on switch and, mirrored beside it, a switch that is always off
+        # and goes to the other output: the pair drain riser runs between their
+        # drain straps, so an off unit couples equally into t2p and t2n
+        set straight [expr {$side eq "a" ? "t2p" : "t2n"}]
+        set crossed  [expr {$side eq "a" ? "t2n" : "t2p"}]
+        set xs [expr {$xd - $neutral_offset}]
+        set xn [expr {$xd + $neutral_offset}]
+        place $vga_switch $xs $y_vga_on
+        place_mirrored $vga_switch $xn $y_vga_on
+        gate_to $vga_switch $xs $y_vga_on $track(v2.$on_line)
+        gate_to $vga_neutral $xn $y_vga_on $track(v2.vss_b)
+        foreach dev [list $vga_switch $vga_neutral] xc [list $xs $xn] net [list $straight $crossed] {
+            # both drain straps run up to the farther output track
+            foreach xbar [bars_to $dev $xc $y_vga_on D $track(v3.$net)] {
+                if {$net ne "t2n"} { vwire m2 $xbar $track(v3.$net) $track(v3.t2n) }
+            }
+            source_up $dev $xc $y_vga_on $xd
+        }
         gate_to $vga_switch $xd $y_vga_off $track(v3.$off_line)
         bars_to $vga_switch $xd $y_vga_off D $track(v4.vdd)
         source_up $vga_switch $xd $y_vga_off $xd

@@ -18,10 +18,11 @@ def polar(db, deg):
 # phase
 # ----------------------------------------------------------------------------
 
-def phase_records(bench, stiff, order=None):
+def phase_records(bench, stiff=None, order=None):
     order = range(16) if order is None else order
     rows = [[0.5, k, bench[k].real, bench[k].imag] for k in order]
-    rows += [[1e-6, k, stiff[k].real, stiff[k].imag] for k in order]
+    if stiff is not None:
+        rows += [[1e-6, k, stiff[k].real, stiff[k].imag] for k in order]
     return np.array(rows)
 
 
@@ -30,11 +31,19 @@ def test_phase_known_answer():
     deviation = np.where(states % 2 == 0, 2.0, -2.0)
     gain_db = 12 + np.where(states % 2 == 0, 0.5, -0.5)
     bench = polar(gain_db, 175 + 22.5 * states + deviation)
-    stiff = bench * np.exp(1j * np.radians(np.where(states == 9, -0.3, 0.0)))
-    result = phase.figures(phase_records(bench, stiff, order=states[::-1]))
+    result = phase.figures(phase_records(bench, order=states[::-1]))
     assert result["rms_phase_err_deg"] == pytest.approx(2.0, abs=1e-9)
     assert result["rms_gain_err_db"] == pytest.approx(0.5, abs=1e-9)
     assert result["s21_mean_db"] == pytest.approx(12.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("shift", [-0.3, 0.3])
+def test_supply_coupling_known_answer(shift):
+    states = np.arange(16)
+    bench = polar(12 * np.ones(16), 175 + 22.5 * states)
+    stiff = bench * np.exp(1j * np.radians(np.where(states == 9, shift, 0.0)))
+    stiff[3] *= np.exp(1j * np.radians(0.1))
+    result = phase.supply_coupling(phase_records(bench, stiff, order=states[::-1]))
     assert result["supply_coupling_deg"] == pytest.approx(0.3, abs=1e-9)
 
 
@@ -42,13 +51,13 @@ def test_phase_reversed_steps_are_errors():
     states = np.arange(16)
     bench = polar(12 * np.ones(16), -22.5 * states)
     with pytest.raises(ValueError, match="no mean"):
-        phase.figures(phase_records(bench, bench))
+        phase.figures(phase_records(bench))
 
 
 @pytest.mark.parametrize("drop", [0, 15])
 def test_phase_missing_state(drop):
     bench = polar(12 * np.ones(16), 22.5 * np.arange(16))
-    records = phase_records(bench, bench)
+    records = phase_records(bench)
     records = np.delete(records, drop, axis=0)
     with pytest.raises(ValueError, match="expected each of 0 to 15"):
         phase.figures(records)
@@ -56,9 +65,10 @@ def test_phase_missing_state(drop):
 
 def test_phase_one_supply_only():
     bench = polar(12 * np.ones(16), 22.5 * np.arange(16))
-    records = phase_records(bench, bench)[:16]
     with pytest.raises(ValueError, match="two supply resistances"):
-        phase.figures(records)
+        phase.supply_coupling(phase_records(bench))
+    with pytest.raises(ValueError, match="one supply resistance"):
+        phase.figures(phase_records(bench, bench))
 
 
 # ----------------------------------------------------------------------------

@@ -102,6 +102,7 @@ XCORE vip vin vqp vqn t1p t1n vgp vgn t2p t2n nbias
 
 .control
 set noaskquit
+set num_threads=1
 
 * tail bias by secant steps
 set bias_0 = {BIAS_START[0]}

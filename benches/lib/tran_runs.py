@@ -172,6 +172,7 @@ def transient_deck(title, header, netlist, sources, stop, output, vectors, rippl
 
 .control
 set noaskquit
+set num_threads=1
 set numdgt=15
 set wr_singlescale
 set wr_vecnames

@@ -68,6 +68,7 @@ XDUT rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n ibias vdd 0 gvs_top
 
 .control
 set noaskquit
+set num_threads=1
 op
 {probes}
 .endc

@@ -25,34 +25,48 @@ def states(records, supply_ohm):
     return rows[:, 2] + 1j * rows[:, 3]
 
 
+def supplies(records):
+    return sorted(set(records[:, 0].tolist()), reverse=True)
+
+
 def figures(records):
-    """Figures of the phase bench from 's21 rsupply state re im' records."""
-    supplies = sorted(set(records[:, 0].tolist()), reverse=True)
-    if len(supplies) != 2:
-        raise ValueError(f"expected two supply resistances, found {supplies}")
-    bench, stiff = (states(records, r) for r in supplies)
-    if np.any(bench == 0) or np.any(stiff == 0):
+    """Figures of the phase bench from 's21 rsupply state re im' records of one supply."""
+    found = supplies(records)
+    if len(found) != 1:
+        raise ValueError(f"expected one supply resistance, found {found}")
+    bench = states(records, found[0])
+    if np.any(bench == 0):
         raise ValueError("a state has zero S21")
 
     phase = np.degrees(np.angle(bench))
     gain = 20 * np.log10(np.abs(bench))
-    coupling = wrap_deg(phase - np.degrees(np.angle(stiff)))
     return {
-        "rms_phase_err_deg":   rms_phase_error_deg(phase),
-        "rms_gain_err_db":     rms_about_mean(gain),
-        "s21_mean_db":         float(gain.mean()),
-        "supply_coupling_deg": float(np.max(np.abs(coupling))),
+        "rms_phase_err_deg": rms_phase_error_deg(phase),
+        "rms_gain_err_db":   rms_about_mean(gain),
+        "s21_mean_db":       float(gain.mean()),
     }
 
 
-def main():
+def supply_coupling(records):
+    """Largest phase shift of a state between the larger and the smaller supply resistance."""
+    found = supplies(records)
+    if len(found) != 2:
+        raise ValueError(f"expected two supply resistances, found {found}")
+    bench, stiff = (states(records, r) for r in found)
+    if np.any(bench == 0) or np.any(stiff == 0):
+        raise ValueError("a state has zero S21")
+    coupling = wrap_deg(np.degrees(np.angle(bench)) - np.degrees(np.angle(stiff)))
+    return {"supply_coupling_deg": float(np.max(np.abs(coupling)))}
+
+
+def main(measure=figures, name="phase.py"):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        sys.exit("phase.py: SIGNOFF_DIR is not set")
+        sys.exit(f"{name}: SIGNOFF_DIR is not set")
     try:
-        result = figures(read_records(Path(folder) / "run.log", "s21", 4))
+        result = measure(read_records(Path(folder) / "run.log", "s21", 4))
     except ValueError as error:
-        sys.exit(f"phase.py: {error}")
+        sys.exit(f"{name}: {error}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
 

@@ -1,0 +1,58 @@
+* supply: 16 phase states at 2.2 GHz, with 0.5 ohm and with no supply resistance
+* ----------------------------------------------------------------------------
+* supply.sp   phase shift of each state from the supply resistance (DR-4)
+* ----------------------------------------------------------------------------
+
+.include spice/gvs_top.spice
+.include build/spice/gvs_decoder_held.spice
+.include benches/lib/code_pins.spice
+.param rsupply=0.5
+
+* Each operating point goes straight to gmin stepping, because the direct Newton
+* iteration diverges from its zero start at every corner. It fails on the decoder's gate
+* chains (five kit inverters in a row already do, and the kit's PSP model has no
+* voltage limiting) and, at ff_cold and ss_hot, on the analog chain alone.
+* rshunt puts 1 nS from every node to ground, gminfactor=3 takes smaller gmin steps
+* and pivrel=1e-2 picks larger pivots: with less, gmin and source stepping failed on
+* some code pairs at ss_cold and ff_cold (doc/failures/gain_operating_point.md). The
+* shunts on the devices' internal nodes pull the VGA and gain-stage gates about
+* 3 mV down through their bias resistors.
+.options noopiter rshunt=1e9 gminfactor=3 pivrel=1e-2
+
+* supply, reference and ports
+Vsupply vsupply 0 {vdd}
+Rsupply vsupply vdd {rsupply}
+Iref    vdd ibias 100u
+Rref    vdd ibias 1meg
+Vsource source 0 dc 0 ac 1
+Rsource source rf_in 50
+Rload   rf_out 0 50
+
+XDUT rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n ibias vdd 0 gvs_top
+
+.control
+set noaskquit
+set num_threads=1
+
+* 16 phase states, then again with no supply resistance
+foreach rs 0.5 1e-6
+  alter rsupply = $rs
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let code_now = $k
+    let bit_3 = floor(code_now/8)
+    let bit_2 = floor(code_now/4) - 2*floor(code_now/8)
+    let bit_1 = floor(code_now/2) - 2*floor(code_now/4)
+    let bit_0 = code_now - 2*floor(code_now/2)
+    alter vbit_ph3 dc = bit_3
+    alter vbit_ph2 dc = bit_2
+    alter vbit_ph1 dc = bit_1
+    alter vbit_ph0 dc = bit_0
+    ac lin 1 2.2g 2.2g
+    let s21_re = real(2*v(rf_out))
+    let s21_im = imag(2*v(rf_out))
+    echo "s21 $rs $k $&s21_re $&s21_im"
+    destroy all
+  end
+end
+.endc
+.end

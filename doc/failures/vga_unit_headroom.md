@@ -15,3 +15,25 @@ The wider pair adds about 0.1 pF to each side of the VM tank, which moved the pe
 and cost 2.5 dB at 2.2 GHz, and its larger input capacitance loaded the coupler. The VM tank capacitor
 went from 12.9 um to 8.4 um square and the VGA coupler from 22 um to 32 um square. S21 of state 0 at tt
 is then 10.5, 11.5 and 10.4 dB at 2.0, 2.2 and 2.3 GHz, against 9.0, 10.5 and 9.5 dB before.
+
+## With the core drawn
+
+With gvs_core drawn and the pair at 18 um, the margins bench (schematic netlists) read 45.2 mV for the
+pair and 38.9 mV for the tail at ss_hot. The pair drain sat at 0.404 V, 0.66 V below vdd, because the
+4 um steering switches run at a Vgs of 0.66 V there. Scratch runs of the margins deck at ss_hot:
+
+| Change                                        | Pair     | Tail     |
+|-----------------------------------------------|----------|----------|
+| As built (switches 4 um, R2 13.66 um)         | 45.2 mV  | 38.9 mV  |
+| R2 of the vbv replica 15.5 um                 | 20.7 mV  | 60.4 mV  |
+| R2 17.5 um                                    | -5.0 mV  | 82.9 mV  |
+| Switches 6 um                                 | 86.8 mV  | 42.5 mV  |
+| Switches 8 um                                 | 113.9 mV | 44.7 mV  |
+| Switches 6 um and R2 15.5 um (project files)  | 62.3 mV  | 64.3 mV  |
+
+All six VGA switches went to 6 um, the off switches too, so that the pair drain sits at the same
+voltage whether its unit is on or off, and R2 to 15.5 um. The wider switches load the VGA tank more,
+and the phase drift across the gain codes at tt (state 8, core extracted) read 5.27 deg with the band
+centred (cw 19.6 um), against 4.15 deg for 4 um switches centred the same way. The drift falls as the
+tank is tuned below 2.2 GHz, so the VGA tank keeps cw 21.6 um: 3.10 deg, with v(rf_out) 5.7 dB at
+2.0 GHz and 3.3 dB at 2.3 GHz at code 7.
