@@ -10,8 +10,10 @@ differential gain stages drive the I and Q halves of a Gilbert-cell vector modul
 13 unit slices per half. Each slice is a unit pair on its own unit tail source, and its switches send the
 drain currents to the tank straight, crossed or both to vdd. Every unit therefore conducts in every
 state, so the supply current and the loading of the gain stages stay the same across all 128 code pairs.
-A VGA of 24 units steers its unit currents in the same way, and a source follower with a matched dummy
-follower drives the output.
+A VGA of 24 units steers its unit currents in the same way. Beside each of its on switches sits an
+always-off copy that goes to the other output, so that the pair drain of a unit that is off couples
+equally into both outputs and adds nothing to the differential signal. A source follower with a matched
+dummy follower drives the output.
 
 The block diagram is shown below.
 
@@ -78,8 +80,8 @@ Two commands do all the work on a fresh machine:
 `make` alone builds the netlists of the xschem cells, synthesises the decoder, draws gvs_core
 (build/layout/gvs_core.gds) and extracts it. Magic's extraction gives every finger of a transistor as a
 device of its own, and layout/merge_fingers.py merges them back, drops the shorted dummies and grounds
-coupling capacitors under 0.5 fF at both ends, so the benches simulate 402 core transistors instead of
-1768. That netlist is the one that both sign-off configurations simulate as gvs_core.
+coupling capacitors under 0.5 fF at both ends, so the benches simulate 450 core transistors instead of
+1816. That netlist is the one that both sign-off configurations simulate as gvs_core.
 
 `make -j2 crossings` runs the AC and block benches once at two crossing corners (slow transistors with fast
 passives, and fast transistors with slow passives), outside CI. Its results are in doc/crossings.md.

@@ -47,11 +47,11 @@ and 21.67 fF to t2n. The drift at tt, state 8, fell from 7.74 to 3.20 deg.
 The new switches add about 35 fF on each side of t2 and move the VGA tank low. A second cause then
 showed: with the same core, the drift at tt read 3.20 deg with cw 21.6 um (tank below 2.2 GHz; v(rf_out)
 at code 7 of 5.1 dB at 2.0 GHz and 3.8 dB at 2.3 GHz) and 4.15 deg with cw 20.4 um (band centred, 4.4 dB
-at both). The switches of the units that are on load t2 differently from those that are off, and the
-phase that this moves is largest at the tank's resonance. When the switches went to 6 um for the VGA
-headroom (see the note on VGA unit headroom), the centred tank (cw 19.6 um) gave 5.27 deg and cw 21.6 um
-gave 3.10 deg, with 5.7 and 3.3 dB at the band edges, so the VGA tank keeps cw 21.6 um and a tilt of
-about 2.4 dB across the band, which the S21 row (4 dB at least) leaves room for.
+at both). The switches of the units that are on load t2 differently from those that are off (a lone
+6 um switch at tt shows 6.0 fF at its drain on and 4.9 fF off), and the phase that this moves is
+largest at the tank's resonance. The VGA tank therefore keeps cw 21.6 um and a tilt of about 1.3 dB
+across the band. With 6 um switches (tried for the VGA headroom) the gain bench in CI read 3.10, 1.30,
+1.28 and 4.59 deg at tt, ss_cold, ss_hot and ff_cold.
 
-These figures come from single runs at tt of the gain deck (state 8 only, and a 1.9 to 2.5 GHz sweep at
-code 7) with gvs_core extracted; the corners are judged by the gain bench in CI.
+The figures other than that CI run come from single runs at tt of the gain deck (state 8 only, and a
+1.9 to 2.5 GHz sweep at code 7) with gvs_core extracted; the corners are judged by the gain bench in CI.

@@ -34,6 +34,21 @@ pair and 38.9 mV for the tail at ss_hot. The pair drain sat at 0.404 V, 0.66 V b
 All six VGA switches went to 6 um, the off switches too, so that the pair drain sits at the same
 voltage whether its unit is on or off, and R2 to 15.5 um. The wider switches load the VGA tank more,
 and the phase drift across the gain codes at tt (state 8, core extracted) read 5.27 deg with the band
-centred (cw 19.6 um), against 4.15 deg for 4 um switches centred the same way. The drift falls as the
-tank is tuned below 2.2 GHz, so the VGA tank keeps cw 21.6 um: 3.10 deg, with v(rf_out) 5.7 dB at
-2.0 GHz and 3.3 dB at 2.3 GHz at code 7.
+centred (cw 19.6 um), against 4.15 deg for 4 um switches centred the same way; with cw 21.6 um it read
+3.10 deg. In the CI run of 2026-12-23 (fresh clone, core extracted) every row was met with this
+design except the supply sideband at ss_cold: -35.16 dBc in state 6 against -36 dBc, where the 4 um
+design had read -36.60 dBc. Single runs of that state at ss_cold separated the changes:
+
+| Design of state 6 at ss_cold (sideband deck)   | Sideband    |
+|------------------------------------------------|-------------|
+| 6 um switches, R2 15.5 um, cw 21.6 um (CI)     | -35.16 dBc  |
+| 6 um switches, R2 13.66 um                     | -34.51 dBc  |
+| 6 um switches, VGA tank cw 20.4 um             | -35.30 dBc  |
+| 6 um switches, VGA tank cw 19.6 um             | -35.32 dBc  |
+| 4 um switches, R2 13.66 um                     | -36.65 dBc  |
+| 4 um switches, R2 15.5 um                      | -36.87 dBc  |
+
+The switch width, not the bias or the tank, moved the sideband. The sideband is a row of the
+specification and the margin a budget of the architecture, so the switches went back to 4 um and R2
+to 13.66 um (the margins of the first table), and the margin row stays in signoff/pending. The cause
+of the switch width's effect on the supply sideband was not traced.
