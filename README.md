@@ -28,42 +28,36 @@ The block diagram is shown below.
 
 ## 1 Results
 
-Every figure below comes from the `signoff run` of `.ci/run` in a fresh clone on 2026-12-23 at the
-typical corner (tt, 1.2 V, 27 C), without mismatch. gvs_core (the vector modulator, its unit tails and
-the VGA) is simulated from its extracted layout, and the other blocks from their schematics with
-estimated wire loads. The figures at the other corners are in the datasheet (doc/datasheet.md).
+The last complete CI run (`.ci/run` in a fresh clone on 8 cores with an empty HOME, 2026-12-23) took
+2785 s (46.4 minutes) of wall time; four scratch simulations left running from design work shared the cores for
+its first 8 minutes. It simulated gvs_core from its extracted layout and the other blocks from their
+schematics, on a design that differs from the committed one in one respect: the VGA's six steering
+switches were 6 um wide, and the vbv replica's R2 15.5 um long. signoff/core.toml ended SIGNOFF PASS.
+signoff/gvs.toml ended SIGNOFF FAIL on one row: the supply sideband at ss_cold, -35.16 dBc against
+-36 dBc. Single runs of that state traced it to the 6 um switches (-36.65 dBc with 4 um), so the
+committed design has the 4 um switches and R2 of 13.66 um again (doc/failures, note on VGA unit
+headroom), and the VGA headroom row is back in signoff/pending. A CI run of the committed design was
+started at the end of the session and had not finished when it ended, so no figure below comes from it.
+
+Figures at tt from that run (6 um switches, core extracted):
 
 | Row                                 | Limit         | Figure at tt   | Bench    |
 |-------------------------------------|---------------|----------------|----------|
-| RMS phase error, 2.2 GHz            | 5 deg max     | 0.70 deg       | phase    |
+| RMS phase error, 2.2 GHz            | 5 deg max     | 0.72 deg       | phase    |
 | RMS gain error, 2.2 GHz             | 1 dB max      | 0.14 dB        | phase    |
-| Lowest S21, 2.0 to 2.3 GHz          | 4 dB min      | 10.1 dB        | sparam   |
-| Highest S11, 2.0 to 2.3 GHz         | -7 dB max     | -15.1 dB       | sparam   |
-| Highest S22, 2.0 to 2.3 GHz         | -7 dB max     | -11.7 dB       | sparam   |
-| Least mu, 0.1 to 20 GHz             | 1 min         | 1.23           | sparam   |
-| Gain control range                  | 15 dB min     | 17.6 dB        | gain     |
-| Phase drift across the gain codes   | 5 deg max     | 7.7 deg (1)    | gain     |
+| Gain control range                  | 15 dB min     | 17.2 dB        | gain     |
+| Phase drift across the gain codes   | 5 deg max     | 3.10 deg       | gain     |
 | States landed in the walk           | 17 min        | 17             | walk     |
-| Supply power                        | 40 mW max     | 34.8 mW        | walk     |
-| Sideband at 20 MHz offset           | -36 dBc max   | -38.8 dBc      | sideband |
-| Input P1dB (stretch)                | -20 dBm min   | -21.5 dBm      | p1db     |
+| Supply power                        | 40 mW max     | 34.9 mW        | walk     |
+| Sideband at 20 MHz offset           | -36 dBc max   | -38.1 dBc      | sideband |
 | Noise figure (stretch)              | 12 dB max     | 14.7 dB        | noise    |
 
-(1) Missed with the core extracted (3.2 deg with the schematic core). The coupling between the drawn
-core's signal nets is the cause, and the row is listed in signoff/pending.
-
-The drawn core passes the PDK's KLayout DRC with no error and matches its schematic in LVS, and its own
-row (RMS phase error of the 16 states on gvs_core alone, extracted) is met at every corner in
-signoff/core.toml. Rows not met or not built yet are listed in signoff/pending, which CI prints.
-
-CI (`.ci/run`) took 3755 s (62.6 minutes) of wall time in a fresh clone on 8 cores with an empty HOME on
-2026-12-23, over the 60 minutes aimed at. signoff/core.toml ended SIGNOFF PASS. signoff/gvs.toml
-ended SIGNOFF FAIL, because four items that failed in that run were not yet listed in signoff/pending:
-gain_phase_drift and function (missed with the core extracted), and gain_range and gain_step_error
-(not measured at ss_cold, where one operating point of the gain bench failed and its run reached the
-time-out). They were added to the list after the run, and CI has not been run again since. The
-sideband bench (64 runs of about 125 s of CPU each) and the phase bench with its 32 mismatch samples
-take most of the time.
+Over the four corners that run read: RMS phase error 0.72 to 4.43 deg (32 mismatch samples at tt 0.67
+to 0.91 deg), lowest S21 5.38 dB (ss_hot), phase drift 1.28 to 4.59 deg (ff_cold), gain range at least
+17.2 dB, largest gain-step error 0.86 dB, sideband -39.6 to -35.2 dBc, S11 and S22 at most -12.8 and
+-10.6 dB, mu at least 1.17. The drawn core passes the PDK's KLayout DRC with no error and matches its
+schematic in LVS, and its own row is met at every corner in signoff/core.toml. Rows not met or not built
+yet are listed in signoff/pending, which CI prints.
 
 ## 2 Set-up
 

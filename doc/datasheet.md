@@ -37,6 +37,11 @@ The top cell gvs_top has the pins listed below.
 
 ## 3 Performance
 
+This section is not yet refreshed for the current design. The tables below come from the CI run of
+2026-12-23 before the VGA's neutralising switches were added; the README gives the figures of the later
+CI run with 6 um VGA switches, and the committed design (4 um switches with neutralising copies) has
+not yet been through a complete CI run.
+
 The table below gives the specification's rows at the four corners from the `signoff run` of `.ci/run`
 in a fresh clone on 2026-12-23, with gvs_core simulated from its extraction (fingers merged) and the
 other blocks from the schematic with estimated wire loads, without mismatch. A dash marks a corner that
