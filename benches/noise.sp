@@ -7,11 +7,6 @@
 .include build/spice/gvs_decoder_held.spice
 .include benches/lib/code_pins.spice
 
-* The operating point goes straight to gmin stepping, with the aids of the AC
-* benches (doc/failures/gain_operating_point.md). rshunt enters the matrix as a
-* conductance and adds no noise source.
-.options noopiter rshunt=1e9 gminfactor=3 pivrel=1e-2
-
 * supply, reference and ports
 Vsupply vsupply 0 {vdd}
 Rsupply vsupply vdd 0.5

@@ -11,12 +11,6 @@
 * reads the small-signal gain 0.6 dB low and moves P1dB by about 2 dB.
 .options method=trap
 
-* The operating point goes straight to gmin stepping, as in the AC benches, with
-* the same aids: rshunt puts 1 nS from every node to ground, gminfactor=3 takes
-* smaller gmin steps and pivrel=1e-2 picks larger pivots. Without them state 9 at
-* ss_cold failed (doc/failures/gain_operating_point.md).
-.options noopiter rshunt=1e9 gminfactor=3 pivrel=1e-2
-
 * supply and reference
 Vsupply vsupply 0 {vdd}
 Rsupply vsupply vdd 0.5

@@ -7,17 +7,6 @@
 .include build/spice/gvs_decoder_held.spice
 .include benches/lib/code_pins.spice
 
-* Each operating point goes straight to gmin stepping, because the direct Newton
-* iteration diverges from its zero start at every corner. It fails on the decoder's gate
-* chains (five kit inverters in a row already do, and the kit's PSP model has no
-* voltage limiting) and, at ff_cold and ss_hot, on the analog chain alone.
-* rshunt puts 1 nS from every node to ground, gminfactor=3 takes smaller gmin steps
-* and pivrel=1e-2 picks larger pivots: with less, gmin and source stepping failed on
-* some code pairs at ss_cold and ff_cold (doc/failures/gain_operating_point.md). The
-* shunts on the devices' internal nodes pull the VGA and gain-stage gates about
-* 3 mV down through their bias resistors.
-.options noopiter rshunt=1e9 gminfactor=3 pivrel=1e-2
-
 * supply, reference and ports
 Vsupply vsupply 0 {vdd}
 Rsupply vsupply vdd 0.5

@@ -12,6 +12,19 @@
 .param ph=0 g=7
 .func code_bit(code, position) {floor(code/pow(2, position)) - 2*floor(code/pow(2, position + 1))}
 
+* Operating point of every deck that includes this file. Each goes straight to
+* gmin stepping, because the direct Newton iteration diverges from its zero start
+* at every corner: on the decoder's gate chains (five kit inverters in a row
+* already do, and the kit's PSP model has no voltage limiting) and, at ff_cold
+* and ss_hot, on the analog chain alone. rshunt puts 1 nS from every node to
+* ground, gminfactor=3 takes smaller gmin steps and pivrel=1e-2 picks larger
+* pivots: with less, gmin and source stepping failed on some code pairs at
+* ss_cold and ff_cold (doc/failures/gain_operating_point.md). The shunts on the
+* devices' internal nodes pull the VGA and gain-stage gates about 3 mV down
+* through their bias resistors; rshunt enters the matrix as a conductance and
+* adds no noise source.
+.options noopiter rshunt=1e9 gminfactor=3 pivrel=1e-2
+
 * phase code
 Vbit_ph3   bit_ph3   0 {code_bit(ph, 3)}
 Btie_ph3   tie_ph3   0 v = {vdd}*(1 - v(bit_ph3))

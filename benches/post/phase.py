@@ -67,8 +67,8 @@ def main(measure=figures, name="phase.py"):
         result = measure(read_records(Path(folder) / "run.log", "s21", 4))
     except ValueError as error:
         sys.exit(f"{name}: {error}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    for figure, value in result.items():
+        print(f"{figure} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -13,7 +13,8 @@ stepping ends close to the edge of convergence on every run, and any change of t
 
 ## Fix
 
-The AC decks that step codes (phase, supply, sparam, gain) set rshunt=1e9, 1 nS from every node to
+The decks that carry the held decoder (phase, supply, sparam, gain, noise and p1db) take from
+benches/lib/code_pins.spice rshunt=1e9, 1 nS from every node to
 ground, and gminfactor=3, which makes the dynamic gmin stepping take steps of 3 in place of 10. With
 rshunt=1e9 alone, the gain bench at ss_cold still failed, at state 5, code 2, and so did a scratch run
 of states 4 and 5 in sequence; gminfactor=3 alone failed there too. Both together converged at all 16
