@@ -34,6 +34,8 @@ called a block bench.
        the 16 states. That operating point needs gmin stepping, because direct Newton iteration diverges
        on the decoder's kit-cell gate chains at every corner and on the analog chain alone at ff_cold and
        ss_hot, and no floating node was found. The check without gmin stepping is listed as pending.
+       The gmin stepping itself needs rshunt, a smaller gmin factor and a larger pivot ratio, set in
+       benches/lib/code_pins.spice (doc/failures, note on the operating point of the gain bench).
    * - DR-2
      - serious
      - The balun's CS drain (near 1.1 V) and follower source (near 0.1 V) drive the gain pair DC-coupled,
@@ -76,7 +78,10 @@ called a block bench.
      - A two-switch VGA unit only steers its tail, so at code 0 most pairs carry no current, the VM tank
        loses about 180 fF and the phase drifts 8 to 21 deg across the gain codes.
      - Every VGA unit steers its current after the pair with four switches (to the tank or to vdd), so
-       every pair always conducts. The gain lines carry their complements.
+       every pair always conducts. The gain lines carry their complements. With the core drawn, each on
+       switch has an always-off mirrored copy to the other output (S5, S6), so that an off unit's pair
+       drain couples equally into both outputs (doc/failures, note on the phase drift with the core
+       extracted).
      - The vgacap block bench prints the per-side input capacitance at codes 0 and 7, and gain prints
        phase_drift_deg at every corner.
    * - DR-7
