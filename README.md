@@ -36,8 +36,11 @@ switches were 6 um wide, and the vbv replica's R2 15.5 um long. signoff/core.tom
 signoff/gvs.toml ended SIGNOFF FAIL on one row: the supply sideband at ss_cold, -35.16 dBc against
 -36 dBc. Single runs of that state traced it to the 6 um switches (-36.65 dBc with 4 um), so the
 committed design has the 4 um switches and R2 of 13.66 um again (doc/failures, note on VGA unit
-headroom), and the VGA headroom row is back in signoff/pending. A CI run of the committed design was
-started at the end of the session and had not finished when it ended, so no figure below comes from it.
+headroom), and the VGA headroom row is back in signoff/pending. A CI run of this design
+(commit 504f911) was started afterwards and had not finished when this text was written, so no figure
+below comes from it. The commits after it move the operating-point options of the held-decoder decks
+into benches/lib/code_pins.spice unchanged; of those decks only the supply bench was rerun since, at
+tt (0.333 deg).
 
 Figures at tt from that run (6 um switches, core extracted):
 
