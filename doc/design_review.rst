@@ -59,7 +59,9 @@ called a block bench.
        loads pass on, so states move by up to 3.3 deg at ff_cold.
      - A matched dummy follower drives an on-chip 50 ohm rppd through an identical DC block and series
        resistor, and vdd has 80 pF of MIM decoupling. The baluns were found to be the larger source, so
-       each balun runs from its own node behind about 21 ohm with 20 pF of MIM.
+       each balun runs from its own node, now behind about 150 ohm with 20 pF of MIM and about 146 pF
+       of MOS gate capacitance (until 2026-12-23 21 ohm and the MIM alone; the larger filter keeps the
+       20 MHz supply ripple off the CS output, see the note on the supply sideband).
      - The supply bench runs the 16 states with 0.5 ohm and with no supply resistance and prints the
        largest phase difference (supply_coupling_deg) at every corner (until 2026-12-23 this ran inside
        the phase bench, also on its 32 mismatch samples). It is 0.35 deg at ff_cold, over

@@ -36,11 +36,18 @@ C {lab_pin.sym} -20 150 0 0 {name=p18 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 180 0 1 {name=p19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 150 0 1 {name=p20 sig_type=std_logic lab=vss}
 T {Sink, 3 current units (0.6 mA)} 140 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=R2 w=10e-6 l=0.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=R2 w=10e-6 l=5.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -330 0 1 {name=p21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 -270 0 1 {name=p22 sig_type=std_logic lab=local}
-T {About 21 ohm. The single-ended signal current of the balun closes in C1 instead of vdd} 540 -330 0 0 0.2 0.2 {}
+T {About 150 ohm (0.3 V at 2 mA): with C1 and M4 a low pass near 7 MHz, so local keeps
+about a third of the 20 MHz supply ripple; outn rides local and outp does not} 540 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -100 0 0 {name=C1 model=cap_cmim w=115e-6 l=115e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -130 0 1 {name=p23 sig_type=std_logic lab=local}
 C {lab_pin.sym} 400 -70 0 1 {name=p24 sig_type=std_logic lab=vss}
-T {20 pF, corner near 300 MHz} 540 -110 0 0 0.2 0.2 {}
+T {20 pF, the balun's single-ended RF current closes here instead of vdd} 540 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=M4 l=10u w=1200u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 70 0 1 {name=p25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 100 0 0 {name=p26 sig_type=std_logic lab=local}
+C {lab_pin.sym} 420 130 0 1 {name=p27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 100 0 1 {name=p28 sig_type=std_logic lab=vss}
+T {Gate capacitor, about 150 pF in inversion, drawn under C1: holds local at 20 MHz} 540 70 0 0 0.2 0.2 {}

@@ -32,3 +32,6 @@ of the difference is a shift of the whole insertion phase by about 0.33 deg, the
 because the 0.5 ohm lowers vdd by 12.5 mV at DC and the insertion phase moves about 0.2 deg for each
 10 mV of supply (most of it in the VM tank). It does not enter the phase error, but the printed figure
 includes it, so it stays listed.
+
+Later the balun resistor went to about 150 ohm with an NMOS gate capacitor of about 146 pF beside the
+MIM, for the supply sideband (note on the supply sideband, section on the drawn core).

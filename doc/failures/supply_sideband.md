@@ -29,3 +29,54 @@ the other states from -38.1 to -40.9 dBc), against -34.6 dBc before. That run ha
 resistor at 1 um, before it was shortened to 0.8 um, which moves nothing at 20 MHz. The sink line is inside gvs_outbuf, and the nbias MIM is
 in gvs_bias. The remaining modulation (about 1.8 %) is spread over the gain stage, the VGA and VM
 control lines, the balun and both tanks, each 0.2 to 0.6 %, and 0.17 mV of nbias ripple is left.
+
+## With the core drawn
+
+With gvs_core drawn and extracted, the neutralising VGA switches in place and the VGA pair at 18 um,
+the CI run of 2026-12-23 read -35.91 dBc at ss_cold (state 7, states 6 to 12 between -35.9 and
+-37.6 dBc) against -36 dBc. The source was traced again with one-state decks of the RF chain with the
+extracted core at ss_cold (code lines from tied kit inverters, each block on the rippled supply or on a
+copy of vdd with the ripple taken out, 50 ns window). Split into amplitude and phase, state 7 gave:
+
+| Block on the rippled supply alone | Amplitude modulation | Phase modulation |
+|-----------------------------------|----------------------|------------------|
+| All blocks                        | 3.21 %               | 0.17 deg         |
+| Baluns                            | 1.64 %               | 0.47 deg         |
+| Gain stages                       | 0.50 %               | 0.10 deg         |
+| VM tank                           | 0.34 %               | 0.12 deg         |
+| VGA tank                          | 0.27 %               | 0.08 deg         |
+| VGA control lines                 | 0.27 %               | 0.03 deg         |
+| VM control lines                  | 0.15 %               | 0.01 deg         |
+| Output buffer, core, bias         | under 0.06 % each    |                  |
+
+The balun's CS load runs from its local node, which followed vdd (21 ohm and 20 pF, a corner near
+380 MHz), so outn carried 9.4 mV of the 10 mV ripple while the follower output outp carried 0.4 mV. The
+difference reached the gain-stage gates through the AC couplers as a 20 MHz differential signal, and
+the gain stage passed it on to the VM gates (about 9 mV on each side). A differential signal at 20 MHz
+moves the gain to first order: injected alone with no ripple, 4 mV on each side of the gain-stage
+inputs gave 1.18 % of amplitude modulation, 5 mV at the VM inputs 0.61 % and 5 mV at the VGA inputs
+1.47 %, while 4 mV of common mode at the gain-stage inputs gave 0.12 %. The pairs' currents split
+unequally with the slow differential input, and the unequal drain and switch impedances turn part of
+the RF into common mode, which the single-ended output takes.
+
+Attempts, state 7 at ss_cold in the one-state deck:
+
+| Change                                                            | Balun alone | All blocks |
+|-------------------------------------------------------------------|-------------|------------|
+| As built                                                          | -40.2 dBc   | -35.6 dBc  |
+| Gain-stage couplers' bias resistors 4 kohm instead of 20 kohm     | -45.3 dBc   | -37.4 dBc  |
+| The same at 2 kohm                                                | -49.2 dBc   | -38.6 dBc  |
+| Balun node behind a PMOS held by an RC on its gate                | -54.9 dBc   | -39.8 dBc  |
+| Balun node behind 150 ohm, 20 pF of MIM and 146 pF of MOS gate    | -50.4 dBc   | -38.7 dBc  |
+| The same with 292 pF of MOS gate                                  |             | -39.7 dBc  |
+
+Lower bias resistors at the gain-stage gates add their noise at the input of the chain, and the PMOS
+left the balun node at 0.36 V at ss_cold, which cost 1.8 dB of carrier. The baluns now run behind
+about 150 ohm (rppd 10 um by 5.7 um, 0.3 V at 2 mA) with the 20 pF MIM and an NMOS gate capacitor of
+1200 um by 10 um (about 146 pF at 0.8 V, drawn under the MIM), a low pass near 7 MHz that leaves about
+a third of the ripple on the balun node. The balun node then sits at 0.77 V at ss_cold, and the carrier
+of state 7 fell by 0.23 dB. Over the 16 states the one-state decks gave at worst -41.1 dBc at tt,
+-39.0 dBc at ss_cold, -39.7 dBc at ss_hot and -42.0 dBc at ff_cold, and the sideband bench at ss_cold
+(schematic chain with gvs_core extracted, decoder as transistors, single run of 2026-12-23) gave
+-39.17 dBc in state 11, the states between -41.5 and -39.2 dBc. The rest of the modulation (about
+1.7 %) is shared by the gain stages, both tanks and the control lines.
