@@ -10,7 +10,7 @@ set vm_switch_w    10;    set vm_switch_l    0.13;  set vm_switch_ng    2   ;# g
 set tail_w         48;    set tail_l         0.5;   set tail_ng         8   ;# gvs_dac units and dummies
 set vga_pair_w     18;    set vga_pair_l     0.13;  set vga_pair_ng     6   ;# gvs_vgaunit M1, M2
 set vga_tail_w     48;    set vga_tail_l     0.5;   set vga_tail_ng     8   ;# gvs_vgaunit M3
-set vga_switch_w   4;     set vga_switch_l   0.13;  set vga_switch_ng   1   ;# gvs_vgaunit S1 to S6
+set vga_switch_w   6;     set vga_switch_l   0.13;  set vga_switch_ng   1   ;# gvs_vgaunit S1 to S6
 
 # ============================================================================
 # Floorplan

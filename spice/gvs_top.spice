@@ -46,9 +46,9 @@ XACCV  t1p t1n vgp vgn vbv vss gvs_acc cw=32e-6
 * The VGA tank sits a little low. The switches of the units that are on load t2
 * differently from those that are off (6.0 against 4.9 fF for a 6 um switch at tt),
 * and the phase that this moves across the gain codes grows as the tank nears
-* resonance at 2.2 GHz: at tt, state 8, core extracted, cw=20.4 um centres the
-* band (v(rf_out) 4.4 dB at 2.0 and at 2.3 GHz) with 4.15 deg of drift, and
-* cw=21.6 um tilts it (5.1 and 3.8 dB) with 3.20 deg.
+* resonance at 2.2 GHz: at tt, state 8, core extracted, cw=19.6 um centres the
+* band (v(rf_out) 4.6 and 4.5 dB at 2.0 and 2.3 GHz) with 5.3 deg of drift, and
+* cw=21.6 um tilts it (5.7 and 3.3 dB) with 3.1 deg.
 XTANKG vdd vss t2p t2n gvs_tank l=3n cw=21.6e-6 rl=2.8e-6
 
 * output buffer

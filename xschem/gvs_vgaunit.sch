@@ -32,37 +32,37 @@ C {lab_pin.sym} -20 250 2 0 {name=p10 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 280 0 1 {name=p11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 250 0 1 {name=p12 sig_type=std_logic lab=vss}
 T {0.2 mA unit, Vdsat near 0.1 V} 70 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=S1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=S1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 1 {name=p13 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 380 -200 2 0 {name=p14 sig_type=std_logic lab=on}
 C {lab_pin.sym} 420 -170 0 1 {name=p15 sig_type=std_logic lab=da}
 C {lab_pin.sym} 420 -200 0 1 {name=p16 sig_type=std_logic lab=vss}
-T {to the tank when on; 4 um, since 6 um gave the pair 50 mV over Vdsat at ss_hot but raised the supply sideband 1.5 dB} 470 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=S2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {to the tank when on; 6 um keeps da high enough for 50 mV over Vdsat in the pair at ss_hot (4 um left 45 mV)} 470 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=S2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=p17 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 380 0 2 0 {name=p18 sig_type=std_logic lab=on}
 C {lab_pin.sym} 420 30 0 1 {name=p19 sig_type=std_logic lab=db}
 C {lab_pin.sym} 420 0 0 1 {name=p20 sig_type=std_logic lab=vss}
 T {as S1} 470 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=S3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=S3 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 1 {name=p21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 -200 2 0 {name=p22 sig_type=std_logic lab=off}
 C {lab_pin.sym} 820 -170 0 1 {name=p23 sig_type=std_logic lab=da}
 C {lab_pin.sym} 820 -200 0 1 {name=p24 sig_type=std_logic lab=vss}
 T {to vdd when off, so the pair always conducts; as S1, so da sits at the same voltage on or off} 870 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=S4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=S4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=p25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 0 2 0 {name=p26 sig_type=std_logic lab=off}
 C {lab_pin.sym} 820 30 0 1 {name=p27 sig_type=std_logic lab=db}
 C {lab_pin.sym} 820 0 0 1 {name=p28 sig_type=std_logic lab=vss}
 T {as S3} 870 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=S5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=S5 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 1 {name=p29 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1180 -200 2 0 {name=p30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 -170 0 1 {name=p31 sig_type=std_logic lab=da}
 C {lab_pin.sym} 1220 -200 0 1 {name=p32 sig_type=std_logic lab=vss}
 T {always off, as S1 but to outn: an off unit couples da equally into both outputs} 1270 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=S6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=S6 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=p33 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1180 0 2 0 {name=p34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 30 0 1 {name=p35 sig_type=std_logic lab=db}

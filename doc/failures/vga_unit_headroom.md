@@ -52,3 +52,20 @@ The switch width, not the bias or the tank, moved the sideband. The sideband is 
 specification and the margin a budget of the architecture, so the switches went back to 4 um and R2
 to 13.66 um (the margins of the first table), and the margin row stays in signoff/pending. The cause
 of the switch width's effect on the supply sideband was not traced.
+
+## After the balun filter
+
+The sideband's cause was then found in the baluns' supply node (note on the supply sideband, section on
+the drawn core), and the larger balun filter lowered the sideband at ss_cold to -39.17 dBc with the
+4 um switches (sideband bench, single run of 2026-12-23, core extracted). With it the 6 um switches and
+R2 at 15.5 um came back, and single runs of that design gave:
+
+| Run (2026-12-23, gvs_core extracted)   | Figure                                   |
+|----------------------------------------|------------------------------------------|
+| sideband bench at ss_cold              | -37.10 dBc (state 6), against -36 dBc    |
+| sideband bench at ss_hot               | -38.85 dBc (state 9), against -36 dBc    |
+| margins bench at ss_hot                | 62.84 mV (VGA tail; pair 65.23 mV)       |
+| margins bench at ss_cold               | 73.3 mV (VGA pair; tail 77.81 mV)        |
+
+The switches are 6 um again and R2 15.5 um, so the VGA keeps the 50 mV of the architecture's budget,
+and the sideband keeps 1.1 dB to its limit at ss_cold, against 3.2 dB with 4 um switches.
