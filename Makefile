@@ -98,10 +98,10 @@ test: all
 # Crossing corners, outside CI
 # ----------------------------------------------------------------------------
 # One signoff sim per bench and corner, rerun when an input changes. Run with
-# make -j2 to keep two ngspice runs going. A missed row or a run that stops
+# make -j4 to keep four ngspice runs going. A missed row or a run that stops
 # fails the target after the summary.
 CROSSINGS        := ss_cold_bcs ff_hot_wcs
-CROSSING_BENCHES := vmcomp vgacap gain sparam phase
+CROSSING_BENCHES := vmcomp vgacap gain sparam phase margins supply
 CROSSING_CONFIG  := signoff/crossings/gvs_crossings.toml
 CROSSING_RUNS    := $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/%.$(corner).log))
 

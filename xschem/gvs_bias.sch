@@ -89,10 +89,10 @@ C {lab_pin.sym} 1180 400 2 0 {name=p44 sig_type=std_logic lab=vbv}
 C {lab_pin.sym} 1220 430 0 1 {name=p45 sig_type=std_logic lab=sv}
 C {lab_pin.sym} 1220 400 0 1 {name=p46 sig_type=std_logic lab=vss}
 T {6 um splits the VGA headroom, pair and tail each near 55 mV over Vdsat at ss_cold} 1270 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 650 0 0 {name=R2 w=1e-6 l=15.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 650 0 0 {name=R2 w=1e-6 l=16.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 620 0 1 {name=p47 sig_type=std_logic lab=sv}
 C {lab_pin.sym} 1200 680 0 1 {name=p48 sig_type=std_logic lab=vss}
-T {4.1 kohm, sets the VGA tail near 0.23 V at ss_hot, 60 mV over its Vdsat} 1270 640 0 0 0.2 0.2 {}
+T {4.3 kohm, sets the VGA tail: pair and tail keep 54 mV over Vdsat at ss_hot and with slow transistors and fast passives} 1270 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 900 0 0 {name=C3 model=cap_cmim w=57e-6 l=57e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 870 0 1 {name=p49 sig_type=std_logic lab=vbv}
 C {lab_pin.sym} 1200 930 0 1 {name=p50 sig_type=std_logic lab=vss}

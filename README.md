@@ -80,8 +80,10 @@ device of its own, and layout/merge_fingers.py merges them back, drops the short
 coupling capacitors under 0.5 fF at both ends, so the benches simulate 450 core transistors instead of
 1816. That netlist is the one that both sign-off configurations simulate as gvs_core.
 
-`make -j2 crossings` runs the AC and block benches once at two crossing corners (slow transistors with fast
-passives, and fast transistors with slow passives), outside CI. Its results are in doc/crossings.md.
+`make -j4 crossings` runs the AC, block and operating-point benches once at two crossing corners (slow
+transistors with fast passives, and fast transistors with slow passives), outside CI, in about 8
+minutes. Its results are in the record of the crossing corners (doc/, GenVectorShifter crossing
+corners, section 2).
 
 ## 3 Files
 

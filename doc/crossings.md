@@ -13,56 +13,65 @@ them.
 | ss_cold_bcs | ss          | 1.08       | 0               | bcs                 |
 | ff_hot_wcs  | ff          | 1.08       | 70              | wcs                 |
 
-`make -j2 crossings` runs the benches vmcomp, vgacap, gain, sparam and phase once at each crossing with
-`signoff sim`, two runs at a time, and prints each run's rows. It fails when a row is missed or a run
-stops. The walk, sideband, p1db and noise benches are not run at the crossings. Every block is
-exercised by the AC benches (phase and sparam carry the whole chain, and gain the VGA), and vmcomp and
-vgacap are the block benches of the vector modulator and the VGA.
+`make -j4 crossings` runs the benches vmcomp, vgacap, gain, sparam, phase, margins and supply once at
+each crossing with `signoff sim`, four runs at a time, and prints each run's rows. It fails when a row
+is missed or a run stops. The walk, sideband, p1db and noise benches are not run at the crossings.
+Every block is exercised by the AC benches (phase and sparam carry the whole chain, and gain the VGA),
+vmcomp and vgacap are the block benches of the vector modulator and the VGA, and margins and supply
+print the operating-point checks of the design review. A run of all 14 took 7.5 minutes of wall time.
 
 ## 2 Results
 
-The table below gives every figure that the crossing runs printed for a row, from the schematic with
-estimated wire loads and without mismatch. The runs were made with `make -j2 crossings` on 2026-12-23,
-before the tail-bias, balun-supply and VGA pair changes and before gvs_core was simulated from its
-layout. They have not been repeated on the current design.
+The table below gives every figure that the crossing runs printed for a row, with gvs_core simulated
+from its extraction (fingers merged) and the other blocks from the schematic with estimated wire loads,
+without mismatch. The runs were made with `make -j4 crossings` on 2026-12-23 on the design with the
+balun supply filter, 6 um VGA switches and R2 of the vbv replica at 16.4 um.
 
-| Row                               | Limit     | ss_cold_bcs | ff_hot_wcs | Bench  |
-|-----------------------------------|-----------|-------------|------------|--------|
-| RMS phase error (deg)             | 5 max     | 4.21        | 3.94       | phase  |
-| RMS gain error (dB)               | 1 max     | 0.63        | 0.60       | phase  |
-| Lowest S21, 2.0 to 2.3 GHz (dB)   | 4 min     | 3.35 (1)    | 7.34       | sparam |
-| Highest S11 (dB)                  | -7 max    | -12.8       | -16.5      | sparam |
-| Highest S22 (dB)                  | -7 max    | -11.2       | -11.7      | sparam |
-| Least mu, 0.1 to 20 GHz           | 1 min     | 1.19        | 1.28       | sparam |
-| Gain range (dB)                   | 15 min    | 17.86       | 17.59      | gain   |
-| Phase drift across gain (deg)     | 5 max     | 2.82        | 2.93       | gain   |
-| VM compression at 100 mV (dB)     | 0.3 max   | 0.65 (2)    | 0.41 (2)   | vmcomp |
+| Row                               | Limit     | ss_cold_bcs | ff_hot_wcs | Bench   |
+|-----------------------------------|-----------|-------------|------------|---------|
+| RMS phase error (deg)             | 5 max     | 4.42        | 3.72       | phase   |
+| RMS gain error (dB)               | 1 max     | 0.66        | 0.56       | phase   |
+| Lowest S21, 2.0 to 2.3 GHz (dB)   | 4 min     | 6.89        | 6.52       | sparam  |
+| Highest S11 (dB)                  | -7 max    | -12.8       | -16.5      | sparam  |
+| Highest S22 (dB)                  | -7 max    | -11.8       | -12.9      | sparam  |
+| Least mu, 0.1 to 20 GHz           | 1 min     | 1.19        | 1.28       | sparam  |
+| Gain range (dB)                   | 15 min    | 17.50       | 17.04      | gain    |
+| Phase drift across gain (deg)     | 5 max     | 3.38        | 1.63       | gain    |
+| Largest gain-step error (dB)      | 1 max     | 0.56        | 1.02 (1)   | gain    |
+| Least Vds margin (mV)             | 50 min    | 54.7        | 81.7       | margins |
+| Phase change, 0.5 ohm to 0 (deg)  | 0.3 max   | 0.37 (2)    | 0.32 (2)   | supply  |
+| VM compression at 100 mV (dB)     | 0.3 max   | 0.65 (2)    | 0.47 (2)   | vmcomp  |
 
-(1) Missed. The lowest S21 falls at 2.0 GHz in the states that are mostly Q (states 4 and 12). The
-fast passives make the Q arm of the hybrid weaker at the low band edge and move the tanks up, while the
-slow transistors lower the gain. It is 8.00 dB at ss_cold, where the passives are slow too.
+(1) Missed. Every code below 7 lies above 20 log(n/24) by an amount that grows as fewer units are on
+(1.02 dB at code 0, 0.33 dB at code 6, the same in every state). The pattern fits the VGA tank's
+detuning: an on switch loads the tank with about 1.1 fF more than an off one (6.0 against 4.9 fF at tt),
+so the tank, tuned a little below 2.2 GHz, would move further down as units turn on and the high codes
+would lose gain, more so with slow passives, which put the tank lower still. No run separated this cause
+from others. The row is listed in signoff/pending and was not mended: retuning the tank toward 2.2 GHz
+raises the phase drift across the gain codes, which is a row of the specification.
 
-(2) Missed. The row also misses at the four sign-off corners (0.41 to 0.59 dB).
+(2) Missed. These rows also miss at the four sign-off corners and are listed in signoff/pending.
+
+The first crossing runs, on 2026-12-23 before the tail-bias, balun-supply and VGA changes and before
+gvs_core was simulated from its layout, missed the lowest S21 at ss_cold_bcs (3.35 dB in states 4 and
+12 at 2.0 GHz); it is now met. The first run of this design read a VGA tail margin of 46.2 mV at
+ss_cold_bcs, which was mended by lengthening R2 of the vbv replica from 15.5 um to 16.4 um (doc/failures,
+note on VGA unit headroom); the table gives the run after that change.
 
 The design-review figures of the same runs are given below. They are printed and not judged.
 
-| Figure                              | ss_cold_bcs | ff_hot_wcs | Bench  |
-|-------------------------------------|-------------|------------|--------|
-| v(i) - v(vb) (mV)                   | -0.0001     | -0.0006    | phase  |
-| v(q) - v(vb) (mV)                   | 0.0000      | 0.0000     | phase  |
-| Least Vds margin (mV)               | 17          | 63         | phase  |
-| Phase change, 0.5 ohm to 0 (deg)    | 0.57        | 0.49       | phase  |
-| Largest gain-step error (dB)        | 0.20        | 0.47       | gain   |
-| VGA input capacitance, code 0 (fF)  | 274.1       | 278.0      | vgacap |
-| VGA input capacitance, code 7 (fF)  | 281.3       | 289.2      | vgacap |
-| Change against VM tank (%)          | 0.68        | 1.07       | vgacap |
-
-The least Vds margin at ss_cold_bcs belongs to the VGA unit tails, against 50 mV in the architecture's
-budget.
+| Figure                              | ss_cold_bcs | ff_hot_wcs | Bench   |
+|-------------------------------------|-------------|------------|---------|
+| v(i) - v(vb) (mV)                   | -0.074      | -0.080     | phase   |
+| v(q) - v(vb) (mV)                   | -0.0004     | -0.0004    | phase   |
+| Stack with the least Vds margin     | VGA tail    | VGA pair   | margins |
+| VGA input capacitance, code 0 (fF)  | 586.9       | 591.7      | vgacap  |
+| VGA input capacitance, code 7 (fF)  | 594.3       | 593.3      | vgacap  |
+| Change against VM tank (%)          | 0.71        | 0.15       | vgacap  |
 
 ## 3 Open items
 
-Nothing was mended at the crossings. The missed S21 at ss_cold_bcs and the VM compression are listed in
-signoff/pending. A crossing cannot be kept as a row of the sign-off configuration alone, because a
-corner added there runs every bench at it, so vmcomp's crossings are held by the vm_compression row
-only when `make crossings` runs.
+The VGA tail margin at ss_cold_bcs was mended. The gain-step error at ff_hot_wcs, the VM compression and
+the supply coupling are listed in signoff/pending. A crossing cannot be kept as a row of the sign-off
+configuration alone, because a corner added there runs every bench at it, so the crossings are held by
+their rows only when `make crossings` runs.

@@ -12,11 +12,15 @@ during a change.
 
 An RC-CR hybrid (100.15 ohm, 729.5 fF, w R C of 1.010 at tt) splits the input, which a 3.6 nH series
 inductor matches to 50 ohm. Each hybrid output drives an active balun (a common-source stage and a
-source follower on one gate), whose outputs are AC-coupled into a differential gain stage. The gain
+source follower on one gate), whose outputs are AC-coupled into a differential gain stage. Each balun
+runs from a supply node of its own behind about 150 ohm, held by 20 pF of MIM and about 146 pF of MOS
+gate capacitance, so that supply ripple reaches its common-source output only in part. The gain
 stages drive the I and Q halves of the vector modulator. Each half has 13 unit slices in segments of 5,
 4, 3 and 1, each slice a unit pair on its own 0.2 mA tail with plus, minus and dump switches, so that the
 weights 0, 5, 9, 12 and 13 are set by counting units. The modulator's inductive tank is AC-coupled to a
-VGA of 24 units, whose four switches steer each unit's current to a second tank or to vdd. A follower on
+VGA of 24 units, whose switches steer each unit's current to a second tank or to vdd; beside each on
+switch sits an always-off copy that goes to the other output, so that a unit that is off couples its
+pair drain equally into both outputs. A follower on
 one side of that tank drives rf_out through a DC block and a 10 ohm series rppd, and a matched follower
 drives an on-chip 50 ohm load, so the two signal currents cancel in vdd.
 
@@ -205,3 +209,11 @@ analog voltages on tail transistors. GenVectorShifter changes it as listed below
   1.02 pF, and its common node is returned to the balun bias through 10 kohm.
 - Every balun output is AC-coupled into the gain stage, and the output is a follower with a matched dummy
   into an on-chip 50 ohm load.
+- Each balun runs from its own supply node behind about 150 ohm with 20 pF of MIM and about 146 pF of
+  MOS gate capacitance. The common-source output follows that node and the follower output does not, so
+  supply ripple on it enters the gain stage as a differential signal, which moves the gain at the
+  ripple's frequency (doc/failures, note on the supply sideband).
+- Each VGA unit has two always-off switches, copies of its on switches that go to the opposite output,
+  because the drawn wiring coupled each pair drain into its own output only, and units that were off
+  fed through and moved the phase across the gain codes (doc/failures, note on the phase drift with the
+  core extracted).

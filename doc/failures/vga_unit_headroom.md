@@ -69,3 +69,17 @@ R2 at 15.5 um came back, and single runs of that design gave:
 
 The switches are 6 um again and R2 15.5 um, so the VGA keeps the 50 mV of the architecture's budget,
 and the sideband keeps 1.1 dB to its limit at ss_cold, against 3.2 dB with 4 um switches.
+
+At the crossing of slow transistors, 0 C and 1.08 V with fast passives (ss_cold_bcs), the margins bench
+then read 46.2 mV for the VGA tail, because the fast rppd lowers R2 and with it the VGA input common
+mode. R2 went from 15.5 um to 16.4 um, which trades pair margin for tail margin (margins bench,
+2026-12-23):
+
+| R2      | ss_hot pair | ss_hot tail | ss_cold_bcs pair | ss_cold_bcs tail |
+|---------|-------------|-------------|------------------|------------------|
+| 15.5 um | 65.2 mV     | 62.8 mV     | 108.4 mV         | 46.2 mV          |
+| 16.0 um | 58.8 mV     |             | 103.2 mV         | 50.9 mV          |
+| 16.4 um | 53.6 mV     | 73.2 mV     | 99.0 mV          | 54.7 mV          |
+| 16.6 um | 51.1 mV     | 75.5 mV     | 96.9 mV          | 56.6 mV          |
+
+At 16.4 um the least margin is 53.6 mV at ss_hot (VGA pair) and 54.7 mV at ss_cold_bcs (VGA tail).
