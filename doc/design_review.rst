@@ -64,7 +64,8 @@ called a block bench.
        20 MHz supply ripple off the CS output, see the note on the supply sideband).
      - The supply bench runs the 16 states with 0.5 ohm and with no supply resistance and prints the
        largest phase difference (supply_coupling_deg) at every corner (until 2026-12-23 this ran inside
-       the phase bench, also on its 32 mismatch samples). It is 0.35 deg at ff_cold, over
+       the phase bench, also on its 32 mismatch samples). It is 0.34 deg at ff_cold in the CI run of
+       2026-12-23 (commit 806800c), over
        the 0.3 deg aimed at, and is listed as pending. Nearly all of it is a shift common to every state
        from the 12.5 mV DC drop across the 0.5 ohm, and the spread about that shift is 0.014 deg.
    * - DR-5

@@ -28,39 +28,35 @@ The block diagram is shown below.
 
 ## 1 Results
 
-The last complete CI run (`.ci/run` in a fresh clone on 8 cores with an empty HOME, 2026-12-23) took
-2785 s (46.4 minutes) of wall time; four scratch simulations left running from design work shared the cores for
-its first 8 minutes. It simulated gvs_core from its extracted layout and the other blocks from their
-schematics, on a design that differs from the committed one in one respect: the VGA's six steering
-switches were 6 um wide, and the vbv replica's R2 15.5 um long. signoff/core.toml ended SIGNOFF PASS.
-signoff/gvs.toml ended SIGNOFF FAIL on one row: the supply sideband at ss_cold, -35.16 dBc against
--36 dBc. Single runs of that state traced it to the 6 um switches (-36.65 dBc with 4 um), so the
-committed design has the 4 um switches and R2 of 13.66 um again (doc/failures, note on VGA unit
-headroom), and the VGA headroom row is back in signoff/pending. A CI run of this design
-(commit 504f911) was started afterwards and had not finished when this text was written, so no figure
-below comes from it. The commits after it move the operating-point options of the held-decoder decks
-into benches/lib/code_pins.spice unchanged; of those decks only the supply bench was rerun since, at
-tt (0.333 deg).
+The last CI run (`.ci/run` in a fresh clone of commit 806800c on 8 cores with an empty HOME,
+2026-12-23) took 2640 s (44.0 minutes) of wall time and passed. It simulated gvs_core from its
+extracted layout and the other blocks from their schematics. signoff/core.toml ended SIGNOFF PASS, and
+signoff/gvs.toml ended SIGNOFF OPEN: every row that failed is listed in signoff/pending (the supply
+coupling, the VM compression, and the model, logic and flow rows that are not built yet). Only SIGNOFF
+PASS is signed off.
 
-Figures at tt from that run (6 um switches, core extracted):
+Figures at tt from that run (core extracted):
 
 | Row                                 | Limit         | Figure at tt   | Bench    |
 |-------------------------------------|---------------|----------------|----------|
 | RMS phase error, 2.2 GHz            | 5 deg max     | 0.72 deg       | phase    |
 | RMS gain error, 2.2 GHz             | 1 dB max      | 0.14 dB        | phase    |
+| Lowest S21, 2.0 to 2.3 GHz          | 4 dB min      | 8.70 dB        | sparam   |
 | Gain control range                  | 15 dB min     | 17.2 dB        | gain     |
-| Phase drift across the gain codes   | 5 deg max     | 3.10 deg       | gain     |
+| Phase drift across the gain codes   | 5 deg max     | 3.06 deg       | gain     |
 | States landed in the walk           | 17 min        | 17             | walk     |
-| Supply power                        | 40 mW max     | 34.9 mW        | walk     |
-| Sideband at 20 MHz offset           | -36 dBc max   | -38.1 dBc      | sideband |
-| Noise figure (stretch)              | 12 dB max     | 14.7 dB        | noise    |
+| Supply power                        | 40 mW max     | 34.7 mW        | walk     |
+| Sideband at 20 MHz offset           | -36 dBc max   | -40.8 dBc      | sideband |
+| Input P1dB (stretch)                | -20 dBm min   | -21.7 dBm      | p1db     |
+| Noise figure (stretch)              | 12 dB max     | 14.9 dB        | noise    |
 
 Over the four corners that run read: RMS phase error 0.72 to 4.43 deg (32 mismatch samples at tt 0.67
-to 0.91 deg), lowest S21 5.38 dB (ss_hot), phase drift 1.28 to 4.59 deg (ff_cold), gain range at least
-17.2 dB, largest gain-step error 0.86 dB, sideband -39.6 to -35.2 dBc, S11 and S22 at most -12.8 and
--10.6 dB, mu at least 1.17. The drawn core passes the PDK's KLayout DRC with no error and matches its
-schematic in LVS, and its own row is met at every corner in signoff/core.toml. Rows not met or not built
-yet are listed in signoff/pending, which CI prints.
+to 0.88 deg), lowest S21 5.06 dB (ss_hot), phase drift 1.23 to 4.55 deg, gain range at least 17.2 dB,
+largest gain-step error 0.85 dB, sideband -41.98 to -37.53 dBc (ss_cold), S11 and S22 at most -12.8 and
+-10.7 dB, mu at least 1.17, least Vds margin 53.6 mV (ss_hot). The datasheet gives every figure at every
+corner. The drawn core passes the PDK's KLayout DRC with no error and matches its schematic in LVS, and
+its own row is met at every corner in signoff/core.toml. Rows not met or not built yet are listed in
+signoff/pending, which CI prints.
 
 ## 2 Set-up
 

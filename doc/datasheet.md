@@ -41,44 +41,49 @@ The top cell gvs_top has the pins listed below.
 
 ## 3 Performance
 
-This section is not yet refreshed for the current design. The tables below come from the CI run of
-2026-12-23 before the VGA's neutralising switches were added; the README gives the figures of the later
-CI run with 6 um VGA switches, and the committed design (4 um switches with neutralising copies) has
-not yet been through a complete CI run.
-
 The table below gives the specification's rows at the four corners from the `signoff run` of `.ci/run`
-in a fresh clone on 2026-12-23, with gvs_core simulated from its extraction (fingers merged) and the
-other blocks from the schematic with estimated wire loads, without mismatch. A dash marks a corner that
-the row is not judged at.
+in a fresh clone on 2026-12-23 (commit 806800c), with gvs_core simulated from its extraction (fingers
+merged) and the other blocks from the schematic with estimated wire loads, without mismatch. A dash
+marks a corner that the row is not judged at.
 
 | Row                               | Limit        | tt       | ss_cold  | ss_hot   | ff_cold  |
 |-----------------------------------|--------------|----------|----------|----------|----------|
-| RMS phase error (deg)             | 5 max        | 0.70     | 3.53     | 3.69     | 4.43     |
+| RMS phase error (deg)             | 5 max        | 0.72     | 3.53     | 3.69     | 4.43     |
 | RMS gain error (dB)               | 1 max        | 0.14     | 0.54     | 0.56     | 0.66     |
-| Lowest S21, 2.0 to 2.3 GHz (dB)   | 4 min        | 10.05    | 9.93     | 7.40     | 9.50     |
-| Highest S11 (dB)                  | -7 max       | -15.1    | -16.6    | -16.5    | -12.8    |
-| Highest S22 (dB)                  | -7 max       | -11.7    | -12.9    | -13.4    | -10.5    |
+| Lowest S21, 2.0 to 2.3 GHz (dB)   | 4 min        | 8.70     | 7.62     | 5.06     | 10.20    |
+| Highest S11 (dB)                  | -7 max       | -15.2    | -16.6    | -16.5    | -12.8    |
+| Highest S22 (dB)                  | -7 max       | -12.1    | -13.2    | -13.6    | -10.7    |
 | Least mu, 0.1 to 20 GHz           | 1 min        | 1.23     | 1.28     | 1.29     | 1.17     |
-| Gain range (dB)                   | 15 min       | 17.62    | n.m. (2) | 17.51    | 17.77    |
-| Phase drift across gain (deg)     | 5 max        | 7.74 (1) | n.m. (2) | 7.11 (1) | 7.77 (1) |
-| Walk, states landed               | 17 min       | 17       | 17       | 16 (1)   | 17       |
-| Sideband, worst state (dBc)       | -36 max      | -38.75   | -36.60   | -37.57   | -40.08   |
-| Supply power (mW)                 | 40 max       | 34.8     | -        | -        | -        |
-| Input P1dB, stretch (dBm)         | -20 min      | -21.5    | -23.4    | -21.1    | -23.4    |
-| Noise figure, stretch (dB)        | 12 max       | 14.7     | -        | -        | -        |
+| Gain range (dB)                   | 15 min       | 17.22    | 17.32    | 17.21    | 17.40    |
+| Phase drift across gain (deg)     | 5 max        | 3.06     | 1.26     | 1.23     | 4.55     |
+| Walk, states landed               | 17 min       | 17       | 17       | 17       | 17       |
+| Sideband, worst state (dBc)       | -36 max      | -40.78   | -37.53   | -38.92   | -41.98   |
+| Supply power (mW)                 | 40 max       | 34.7     | -        | -        | -        |
+| Input P1dB, stretch (dBm)         | -20 min      | -21.7    | -23.4    | -21.0    | -24.0    |
+| Noise figure, stretch (dB)        | 12 max       | 14.9     | -        | -        | -        |
 
-(1) Missed with the core extracted, and listed in signoff/pending. (2) Not measured, because the
-operating point of phase state 5 at gain code 4 failed at ss_cold and its run reached the time-out.
+The rows of the project's own configuration from the same run are given below.
 
-On the schematic core the drift was 3.2 deg at tt. The coupling capacitance between the drawn core's
-signal nets moves the phase as VGA units are switched off, and lets the switched-off units feed
-through, so gain code 0 at ss_hot lies 15.0 dB below code 7 in the walk against the 18.1 +/- 3 dB that
-the walk expects (doc/failures, note on the phase drift with the core extracted).
+| Row                                        | Limit    | tt       | ss_cold  | ss_hot   | ff_cold  |
+|--------------------------------------------|----------|----------|----------|----------|----------|
+| Largest gain-step error against 20 log(n/24) (dB) | 1 max | 0.84 | 0.74     | 0.85     | 0.67     |
+| Least Vds margin (mV)                      | 50 min   | 76.2     | 62.3     | 53.6     | 63.5     |
+| Lowest unit tail voltage in a change (V)   | 0.15 min | 0.361    | 0.202    | 0.225    | 0.508    |
+| Release ratio, worse step                  | 1.5 min  | 1.76     | 1.63     | 1.72     | 1.82     |
+| Phase change, 0.5 ohm to 0 (deg)           | 0.3 max  | 0.33 (1) | 0.34 (1) | 0.33 (1) | 0.34 (1) |
+| VM compression at 100 mV (dB)              | 0.3 max  | 0.52 (1) | 0.66 (1) | 0.53 (1) | 0.52 (1) |
+
+(1) Missed, and listed in signoff/pending with the attempts made.
 
 The same run simulated 32 mismatch samples of the phase bench at tt, whose RMS phase error lies between
-0.65 and 0.85 deg. The hybrid's w R C moves by about 20 % over the passive corners, and that alone
-accounts for most of the RMS phase error away from tt. The supply power in the walk is 27.7 mW at
-ss_cold, 28.8 mW at ss_hot and 41.7 mW at ff_cold (1.32 V), where no row applies.
+0.67 and 0.88 deg. The hybrid's w R C moves by about 20 % over the passive corners, and that alone
+accounts for most of the RMS phase error away from tt. The supply power in the walk is 27.6 mW at
+ss_cold, 28.7 mW at ss_hot and 41.6 mW at ff_cold (1.32 V), where no row applies.
+
+The sideband was -35.91 dBc at ss_cold before the balun supply filter (CI run of 2026-12-23 on commit
+9d82038, 4 um VGA switches); the filter lowered it by about 3 dB at every corner, which made room for
+6 um VGA switches and the 50 mV of headroom (doc/failures, notes on the supply sideband and on VGA unit
+headroom).
 
 ## 4 Design review checks
 
@@ -90,11 +95,11 @@ point as it is.
 
 | Figure                                | tt       | ss_cold  | ss_hot   | ff_cold  |
 |---------------------------------------|----------|----------|----------|----------|
-| v(i) - v(vb) (mV)                     | -0.0002  | -0.0001  | -0.0001  | -0.0005  |
-| v(q) - v(vb) (mV)                     | 0.0000   | 0.0000   | 0.0000   | 0.0000   |
-| Least Vds margin (mV), 50 min         | 77.6     | 54.0     | 38.9 (1) | 64.7     |
-| Stack with the least margin           | VGA tail | VGA pair | VGA tail | VM pair  |
-| Phase change, 0.5 ohm to 0 (deg)      | 0.32     | 0.32     | 0.32     | 0.33     |
+| v(i) - v(vb) (mV)                     | -0.079   | -0.090   | -0.090   | -0.068   |
+| v(q) - v(vb) (mV)                     | -0.0004  | -0.0005  | -0.0005  | -0.0003  |
+| Least Vds margin (mV), 50 min         | 76.2     | 62.3     | 53.6     | 63.5     |
+| Stack with the least margin           | VM pair  | VGA pair | VGA pair | VM pair  |
+| Phase change, 0.5 ohm to 0 (deg)      | 0.33 (1) | 0.34 (1) | 0.33 (1) | 0.34 (1) |
 | VM compression at 100 mV (dB), 0.3 max | 0.52 (1) | 0.66 (1) | 0.53 (1) | 0.52 (1) |
 
 (1) Missed, and listed in signoff/pending.
@@ -102,8 +107,8 @@ point as it is.
 The phase change with the supply resistance is almost entirely a shift common to the 16 states, from the
 12.5 mV DC drop across the 0.5 ohm, and its spread about that shift was 0.014 deg at ff_cold (a one-state AC deck of the schematic, before the core was drawn). The
 operating points of the AC benches are found by gmin stepping, because direct Newton iteration diverges
-on the decoder's gate chains. The noise shares at tt in state 0 are 42 % in the baluns, 32 % in the gain
-stages, 11 % in the hybrid, 7 % in the drawn core and 4 % in the source.
+on the decoder's gate chains. The noise shares at tt in state 0 are 41 % in the baluns, 33 % in the gain
+stages, 10 % in the hybrid, 7 % in the drawn core and 4 % in the source (noise bench of the same run).
 
 The walk checks each code change that the decoder makes before it breaks. The table below gives, for the
 2 to 10 step and for the 0 to 8 step with load held high for 50 ns, the time from the load edge to the
@@ -116,7 +121,7 @@ the changed units, and where the held-load step lands 10 ns after the edge.
 | 0 to 8, load high: arrive / release (ns) | 1.01 / 1.78 | 1.57 / 2.56 | 1.57 / 2.69 | 0.69 / 1.27 |
 | Release ratio, worse step (1.5 min)      | 1.76        | 1.63        | 1.72        | 1.82        |
 | Lowest tail voltage (V, 0.15 min)        | 0.361       | 0.202       | 0.225       | 0.508       |
-| Held-load step against state 8           | 0.4 deg, 0.00 dB | 2.5 deg, 0.28 dB | 1.9 deg, 0.28 dB | 0.7 deg, -0.04 dB |
+| Held-load step against state 8           | -0.1 deg, 0.02 dB | 2.2 deg, 0.30 dB | 1.2 deg, 0.41 dB | 0.4 deg, -0.12 dB |
 
 ## 5 Drawn core
 
@@ -134,20 +139,22 @@ spread by group, with the a side on t1p and t2p and the b side on t1n and t2n. E
 Metal3, and the tail nets ti0 to ti12 and tq0 to tq12 are labelled so that the walk can probe them.
 
 The figures of the drawn core are listed below. They come from the `signoff run` of signoff/core.toml in
-CI, except the wiring capacitance per net, which comes from the extraction of 2026-12-23.
+CI (commit 806800c), except the wiring capacitance per net, which was summed from the merged extraction
+of the same run.
 
 | Figure                                   | Value                                   |
 |------------------------------------------|-----------------------------------------|
-| Area                                     | 47,635 um2 (316.7 um x 150.4 um)        |
+| Area                                     | 48,902 um2 (316.7 um x 154.4 um)        |
 | KLayout DRC errors                       | 0                                       |
-| LVS                                      | match, 406 devices and 51 ports         |
-| Extracted wiring capacitance             | 5031 fF                                 |
+| LVS                                      | match, 454 devices and 51 ports         |
+| Extracted wiring capacitance             | 5552 fF                                 |
 | Wiring on t1p, t1n                       | 248 fF each                             |
-| Wiring on t2p, t2n / vgp, vgn / vip..vqn | 77 to 79 fF / 87 to 89 fF / 53 to 59 fF |
+| Wiring on t2p, t2n / vgp, vgn / vip..vqn | 155 fF / 87 to 89 fF / 53 to 59 fF      |
 
 The wiring on t1p and t1n is about six times the estimate that the schematic carried, so the VM tank
 keeps only a 3 um MIM (cw = 3 um), which centres S21 of state 0 at tt at 10.8, 11.7 and 10.6 dB at 2.0,
-2.2 and 2.3 GHz with the core extracted. The estimated wire loads that the core now covers were
+2.2 and 2.3 GHz with the core extracted (a run made when the core was first extracted, before the VGA
+changes). The estimated wire loads that the core now covers were
 removed from gvs_top, and the loads between the other blocks stay.
 
 The locked row phase_rms of the drawn core is judged by signoff/core.toml on gvs_core alone, because
@@ -171,14 +178,17 @@ wall and CPU time of every run (run_s lines in their command.log). The decoder c
 7 flops held as kit buffers (854 transistors) and step their codes with alter, so each deck is parsed
 once and keeps one mismatch draw for all its states.
 
-The CPU time per run below comes from the `signoff run` of `.ci/run` in a fresh clone on 2026-12-23,
-with the core extracted.
+The CPU time per run below comes from the `signoff run` of `.ci/run` in a fresh clone on 2026-12-23
+(commit 806800c), with the core extracted. That CI run took 2640 s of wall time on 8 cores.
 
-| Bench    | Runs a corner         | CPU time per run, tt / ss_cold / ss_hot / ff_cold (mean) | Longest run |
-|----------|-----------------------|-----------------------------------------------------------|-------------|
-| walk     | 5 (4 chunks and hold) | 70 / 72 / 69 / 69 s                                       | 86 s        |
-| sideband | 16 states             | 125 / 125 / 124 / 125 s                                   | 135 s       |
-| p1db     | 16 states             | 78 s at tt alone (schematic core); 1147 to 1217 s of wall time a corner in CI, 3 at once | -   |
+| Bench    | Runs a corner         | CPU time per run, tt / ss_cold / ss_hot / ff_cold (mean) | Longest run (wall) |
+|----------|-----------------------|-----------------------------------------------------------|--------------------|
+| walk     | 5 (4 chunks and hold) | 58 / 61 / 60 / 59 s                                       | 244 s              |
+| sideband | 16 states             | 99 / 101 / 101 / 100 s                                    | 344 s              |
+| p1db     | 16 states             | 78 s at tt alone (schematic core); 830 to 1023 s of wall time a corner in CI, 3 at once | - |
+
+The wall time of a run is up to three times its CPU time, because the configurations and benches share
+the 8 cores.
 
 The sideband bench uses a 30 ps maximum step, chosen by the comparison below of phase state 0 at
 ss_cold (schematic core, 2026-12-23) against a 5 ps reference. The walk and p1db keep 20 ps.

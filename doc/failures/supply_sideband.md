@@ -80,3 +80,7 @@ of state 7 fell by 0.23 dB. Over the 16 states the one-state decks gave at worst
 (schematic chain with gvs_core extracted, decoder as transistors, single run of 2026-12-23) gave
 -39.17 dBc in state 11, the states between -41.5 and -39.2 dBc. The rest of the modulation (about
 1.7 %) is shared by the gain stages, both tanks and the control lines.
+
+In the CI run of 2026-12-23 (commit 806800c, fresh clone, core extracted, with the 6 um VGA switches
+and R2 at 16.4 um that the filter made room for) the sideband read -40.78 dBc at tt, -37.53 dBc at
+ss_cold, -38.92 dBc at ss_hot and -41.98 dBc at ff_cold, against -36 dBc.

@@ -83,3 +83,8 @@ mode. R2 went from 15.5 um to 16.4 um, which trades pair margin for tail margin 
 | 16.6 um | 51.1 mV     | 75.5 mV     | 96.9 mV          | 56.6 mV          |
 
 At 16.4 um the least margin is 53.6 mV at ss_hot (VGA pair) and 54.7 mV at ss_cold_bcs (VGA tail).
+
+In the CI run of 2026-12-23 (commit 806800c, fresh clone, core extracted) the least margin read
+76.2 mV at tt, 62.3 mV at ss_cold, 53.6 mV at ss_hot and 63.5 mV at ff_cold, and every row of the
+specification that has a bench was met at every corner except the two stretch rows, the sideband at
+-37.53 dBc at worst (ss_cold).
