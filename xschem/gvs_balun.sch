@@ -50,4 +50,4 @@ C {lab_pin.sym} 420 70 0 1 {name=p25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 100 0 0 {name=p26 sig_type=std_logic lab=local}
 C {lab_pin.sym} 420 130 0 1 {name=p27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 100 0 1 {name=p28 sig_type=std_logic lab=vss}
-T {Gate capacitor, about 150 pF in inversion, drawn under C1: holds local at 20 MHz} 540 70 0 0 0.2 0.2 {}
+T {Gate capacitor, about 146 pF in inversion at 0.8 V, 12000 um2 to fit under C1 when drawn: holds local at 20 MHz} 540 70 0 0 0.2 0.2 {}

@@ -88,7 +88,7 @@ C {lab_pin.sym} 1220 370 0 1 {name=p43 sig_type=std_logic lab=vbv}
 C {lab_pin.sym} 1180 400 2 0 {name=p44 sig_type=std_logic lab=vbv}
 C {lab_pin.sym} 1220 430 0 1 {name=p45 sig_type=std_logic lab=sv}
 C {lab_pin.sym} 1220 400 0 1 {name=p46 sig_type=std_logic lab=vss}
-T {6 um splits the VGA headroom, pair and tail each near 55 mV over Vdsat at ss_cold} 1270 390 0 0 0.2 0.2 {}
+T {6 um, with R2 sets the VGA input common mode and so splits the VGA headroom between pair and tail} 1270 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 650 0 0 {name=R2 w=1e-6 l=16.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 620 0 1 {name=p47 sig_type=std_logic lab=sv}
 C {lab_pin.sym} 1200 680 0 1 {name=p48 sig_type=std_logic lab=vss}

@@ -19,7 +19,7 @@
 * and ss_hot, on the analog chain alone. rshunt puts 1 nS from every node to
 * ground, gminfactor=3 takes smaller gmin steps and pivrel=1e-2 picks larger
 * pivots: with less, gmin and source stepping failed on some code pairs at
-* ss_cold and ff_cold (doc/failures/gain_operating_point.md). The shunts on the
+* ss_cold and ff_cold (doc/failures, note on the operating point of the gain bench). The shunts on the
 * devices' internal nodes pull the VGA and gain-stage gates about 3 mV down
 * through their bias resistors; rshunt enters the matrix as a conductance and
 * adds no noise source.

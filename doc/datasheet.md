@@ -3,7 +3,7 @@
 ## 1 Description
 
 GenVectorShifter is a 2.2 GHz active vector-modulator phase shifter on IHP SG13G2 with sg13_lv devices.
-It gives 16 phase states 22.5 deg apart and 8 gain states over 17.5 to 17.8 dB (gain bench in CI, core extracted), from one 1.2 V supply
+It gives 16 phase states 22.5 deg apart and 8 gain states over at least 17.2 dB (gain bench in the CI run of commit 806800c, core extracted), from one 1.2 V supply
 (1.08 to 1.32 V) over 0 to 70 C. The phase and gain codes are latched on the rising edge of load. The
 decoder registers the 7 code bits and drives each control line from the decode of the registered code
 ORed with the decode of a copy delayed by three kept delay cells, so new lines assert on the edge and the

@@ -73,7 +73,8 @@ Attempts, state 7 at ss_cold in the one-state deck:
 Lower bias resistors at the gain-stage gates add their noise at the input of the chain, and the PMOS
 left the balun node at 0.36 V at ss_cold, which cost 1.8 dB of carrier. The baluns now run behind
 about 150 ohm (rppd 10 um by 5.7 um, 0.3 V at 2 mA) with the 20 pF MIM and an NMOS gate capacitor of
-1200 um by 10 um (about 146 pF at 0.8 V, drawn under the MIM), a low pass near 7 MHz that leaves about
+1200 um by 10 um (about 146 pF at 0.8 V and tt in an AC deck of the device alone; its 12000 um2 fit
+under the MIM's footprint once the balun is drawn, which it is not yet), a low pass near 7 MHz that leaves about
 a third of the ripple on the balun node. The balun node then sits at 0.77 V at ss_cold, and the carrier
 of state 7 fell by 0.23 dB. Over the 16 states the one-state decks gave at worst -41.1 dBc at tt,
 -39.0 dBc at ss_cold, -39.7 dBc at ss_hot and -42.0 dBc at ff_cold, and the sideband bench at ss_cold
