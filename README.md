@@ -28,14 +28,17 @@ The block diagram is shown below.
 
 ## 1 Results
 
-The last CI run (`.ci/run` in a fresh clone of commit 806800c on 8 cores with an empty HOME,
-2026-12-23) took 2640 s (44.0 minutes) of wall time and passed. It simulated gvs_core from its
+The last CI run (`.ci/run` in a fresh clone of commit d6ed86c on 8 cores with an empty HOME,
+2026-12-23) took 3173 s (52.9 minutes) of wall time and passed. The run before it, of commit 806800c
+(the same circuits; the commits between change comments and documents only), took 2640 s (44.0 minutes)
+and printed the same figures; the CPU time of each transient run was about a fifth higher in the later
+run, with no other simulation of this project running beside it. Both simulated gvs_core from its
 extracted layout and the other blocks from their schematics. signoff/core.toml ended SIGNOFF PASS, and
 signoff/gvs.toml ended SIGNOFF OPEN: every row that failed is listed in signoff/pending (the supply
 coupling, the VM compression, and the model, logic and flow rows that are not built yet). Only SIGNOFF
 PASS is signed off.
 
-Figures at tt from that run (core extracted):
+Figures at tt from those runs (core extracted):
 
 | Row                                 | Limit         | Figure at tt   | Bench    |
 |-------------------------------------|---------------|----------------|----------|
@@ -50,7 +53,7 @@ Figures at tt from that run (core extracted):
 | Input P1dB (stretch)                | -20 dBm min   | -21.7 dBm      | p1db     |
 | Noise figure (stretch)              | 12 dB max     | 14.9 dB        | noise    |
 
-Over the four corners that run read: RMS phase error 0.72 to 4.43 deg (32 mismatch samples at tt 0.67
+Over the four corners they read: RMS phase error 0.72 to 4.43 deg (32 mismatch samples at tt 0.67
 to 0.88 deg), lowest S21 5.06 dB (ss_hot), phase drift 1.23 to 4.55 deg, gain range at least 17.2 dB,
 largest gain-step error 0.85 dB, sideband -41.98 to -37.53 dBc (ss_cold), S11 and S22 at most -12.8 and
 -10.7 dB, mu at least 1.17, least Vds margin 53.6 mV (ss_hot). The datasheet gives every figure at every
