@@ -120,7 +120,7 @@ crossings: $(CROSSING_RUNS)
 
 CROSSING_INPUTS  := $(NETLISTS) build/spice/gvs_decoder_held.spice $(CROSSING_CONFIG) \
                     signoff/gvs.toml $(wildcard spice/*.spice benches/*.sp benches/lib/*.spice \
-                    benches/post/*.py)
+                    gvs/*.py gvs/post/*.py benches/*.py)
 
 build/crossings/%.log: $(CROSSING_INPUTS)
 	@mkdir -p $(@D)

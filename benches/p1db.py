@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import concurrent.futures
-import importlib.util
 import os
 import re
 import subprocess
@@ -11,14 +10,8 @@ import sys
 import time
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-POST = ROOT / "benches" / "post"
-sys.path.insert(0, str(POST))
-
-# The measurement module shares this file's name, so it is loaded by path.
-_spec = importlib.util.spec_from_file_location("p1db_measure", POST / "p1db.py")
-measure = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(measure)
+from gvs.post import p1db as measure
+from gvs.tran import ROOT
 
 TEMPLATE  = ROOT / "benches" / "p1db.sp"
 STATES    = range(16)

@@ -5,9 +5,7 @@
 import numpy as np
 import pytest
 
-import gain
-import phase
-import sparam
+from gvs.post import gain, phase, sparam
 
 
 def polar(db, deg):

@@ -3,18 +3,12 @@
 # ----------------------------------------------------------------------------
 
 import cmath
-import importlib.util
 import math
-import sys
 from pathlib import Path
 
 import pytest
 
-BENCHES = Path(__file__).resolve().parents[1] / "benches"
-sys.path[:0] = [str(BENCHES / "lib"), str(BENCHES / "post")]
-_spec = importlib.util.spec_from_file_location("core_phase", BENCHES / "core_phase" / "run.py")
-core_phase = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(core_phase)
+from benches import core_phase
 
 
 def test_line_levels_of_states_0_and_8():

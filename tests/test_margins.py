@@ -2,17 +2,11 @@
 # test_margins.py   tests of the stack margin bench
 # ----------------------------------------------------------------------------
 
-import importlib.util
-import sys
 from pathlib import Path
 
 import pytest
 
-BENCHES = Path(__file__).resolve().parents[1] / "benches"
-sys.path.insert(0, str(BENCHES / "lib"))
-_spec = importlib.util.spec_from_file_location("margins_run", BENCHES / "margins" / "run.py")
-margins = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(margins)
+from benches import margins
 
 
 def log_text(values):

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_measure.py   known answers and bad inputs for gvs_measure
+# test_measure.py   known answers and bad inputs for gvs.measure
 # ----------------------------------------------------------------------------
 
 import math
@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import gvs_measure as gm
+from gvs import measure as gm
 
 CASES = Path(__file__).parent / "cases"
 

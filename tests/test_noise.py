@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import noise
+from gvs.post import noise
 
 CASES = Path(__file__).parent / "cases"
 

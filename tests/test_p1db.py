@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import p1db
+from gvs.post import p1db
 
 CASES = Path(__file__).parent / "cases"
 F     = p1db.FREQUENCY_HZ

@@ -2,23 +2,14 @@
 # test_sideband.py   known answers and bad inputs for the sideband bench
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-BENCHES = Path(__file__).resolve().parents[1] / "benches"
-sys.path[:0] = [str(BENCHES / "lib")]
-
-import sideband  # noqa: E402
-
-# Both benches name their runner run.py, so each is loaded under its own name.
-_spec = importlib.util.spec_from_file_location("sideband_run", BENCHES / "sideband" / "run.py")
-sideband_run = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(sideband_run)
+from benches import sideband as sideband_run
+from gvs.post import sideband
 
 CASES = Path(__file__).parent / "cases"
 

@@ -10,11 +10,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import gvs_measure as gm
-import vmcomp
+from gvs import measure as gm
+from gvs.post import vmcomp
 
 CASES  = Path(__file__).parent / "cases"
-POST   = Path(__file__).resolve().parents[1] / "benches" / "post" / "vmcomp.py"
+ROOT   = Path(__file__).resolve().parents[1]
 CARRIER = 2.2e9
 
 
@@ -101,7 +101,7 @@ def test_figures_short_run(tmp_path):
 def test_script_prints_figures(tmp_path):
     write_tone(tmp_path / vmcomp.SMALL, 0.01, 3.0)
     write_tone(tmp_path / vmcomp.LARGE, 0.1, 3.0 * 10 ** (-0.5 / 20))
-    run = subprocess.run([sys.executable, str(POST)], capture_output=True, text=True,
+    run = subprocess.run([sys.executable, "-m", "gvs.post.vmcomp"], cwd=ROOT, capture_output=True, text=True,
                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert run.returncode == 0, run.stderr
     figures = dict(line.split(" = ") for line in run.stdout.splitlines())
@@ -109,13 +109,13 @@ def test_script_prints_figures(tmp_path):
 
 
 def test_script_fails_without_files(tmp_path):
-    run = subprocess.run([sys.executable, str(POST)], capture_output=True, text=True,
+    run = subprocess.run([sys.executable, "-m", "gvs.post.vmcomp"], cwd=ROOT, capture_output=True, text=True,
                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert run.returncode != 0
     assert "compression_db" not in run.stdout
 
 
 def test_script_fails_without_folder():
-    run = subprocess.run([sys.executable, str(POST)], capture_output=True, text=True,
+    run = subprocess.run([sys.executable, "-m", "gvs.post.vmcomp"], cwd=ROOT, capture_output=True, text=True,
                          env={"PATH": "/usr/bin:/bin"})
     assert run.returncode != 0

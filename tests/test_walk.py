@@ -2,24 +2,15 @@
 # test_walk.py   known answers and bad inputs for the walk bench
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-BENCHES = Path(__file__).resolve().parents[1] / "benches"
-sys.path[:0] = [str(BENCHES / "lib")]
-
-import tran_runs as tr  # noqa: E402
-import walk  # noqa: E402
-
-# Both benches name their runner run.py, so each is loaded under its own name.
-_spec = importlib.util.spec_from_file_location("walk_run", BENCHES / "walk" / "run.py")
-walk_run = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(walk_run)
+from benches import walk as walk_run
+from gvs import tran as tr
+from gvs.post import walk
 
 EMF = 0.02
 

@@ -1,9 +1,0 @@
-#!/usr/bin/env python3
-# ----------------------------------------------------------------------------
-# supply.py   supply bench figure from its log: phase shift from 0.5 ohm of supply
-# ----------------------------------------------------------------------------
-
-import phase
-
-if __name__ == "__main__":
-    phase.main(phase.supply_coupling, "supply.py")

@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# sideband.py   supply sideband of the 16 phase states with the decoder
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+from gvs import tran as tr
+from gvs.post import sideband
+
+# Timing
+RIPPLE        = 10e-3
+RESET_RELEASE = 0.5e-9
+FIRST_LOAD    = 1.5e-9
+LOAD_HIGH     = 1e-9
+STROBE_PERIOD = 100e-9      # 10 MHz reload of the held code
+WINDOW_START  = 8e-9
+STOP          = WINDOW_START + sideband.PERIOD + 0.1e-9
+
+PHASE_STATES = 16
+GAIN_CODE    = 7
+
+# State 0 at ss_cold read -35.81 dBc with a 5 ps step, -35.66 at 20 ps, -35.57
+# at 30 ps and -35.45 at 40 ps, so 30 ps keeps within 0.3 dB of the reference.
+MAX_STEP = 30e-12
+
+
+def state_deck(phase, header, netlist):
+    rises = [FIRST_LOAD + index * STROBE_PERIOD
+             for index in range(int((STOP - FIRST_LOAD) // STROBE_PERIOD) + 1)]
+    sources = tr.input_sources(RESET_RELEASE, rises, LOAD_HIGH, [(0.0, phase, GAIN_CODE)])
+    return tr.transient_deck(f"sideband phase {phase}", header, netlist, sources, STOP,
+                             f"sideband{phase}.txt", ["time", "v(rf_out)"], ripple=RIPPLE,
+                             max_step=MAX_STEP)
+
+
+def main():
+    header, netlist, folder = tr.signoff_paths()
+    missing = tr.missing_cells(netlist)
+    if missing:
+        raise RuntimeError(f"no subcircuit for {', '.join(missing)}; list them in the bench's cell")
+    jobs = tr.parallel_jobs()
+
+    decks = {f"sideband{phase}": state_deck(phase, header, netlist)
+             for phase in range(PHASE_STATES)}
+    times = tr.run_decks(decks, folder, jobs)
+
+    values = []
+    print("# state sideband_dbc side")
+    for phase in range(PHASE_STATES):
+        dbc, side = sideband.state_sideband(folder / f"sideband{phase}.txt", WINDOW_START)
+        values.append(dbc)
+        print(f"state {phase} {dbc:.2f} {side:+d}")
+    for name, (wall, cpu) in times.items():
+        print(f"run_s {name} wall {wall:.1f} cpu {cpu:.1f}")
+    worst, _ = sideband.worst_state(values)
+    print(f"sideband_dbc = {worst:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"sideband: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,234 @@
+# ----------------------------------------------------------------------------
+# tran.py   decks and parallel ngspice runs for the transient benches
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Bench conditions
+CARRIER_HZ = 2.2e9
+RF_EMF     = 0.02       # peak source EMF, -30 dBm available into 50 ohm
+EDGE       = 100e-12    # digital input edges
+MAX_STEP   = 20e-12
+
+# Parallel single-thread runs, at most this many at once unless set in the environment
+JOBS_VARIABLE = "GVS_PARALLEL_RUNS"
+DEFAULT_JOBS  = 4
+
+# Levels above the leaf cells, included by every deck
+INCLUDES = ["spice/gvs_top.spice", "build/spice/gvs_decoder.spice",
+            "benches/lib/top_bench.spice"]
+
+LOG_FAULT = re.compile(r"error|timestep too small|aborted|interrupted|no simulations run",
+                       re.IGNORECASE)
+
+
+# ----------------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------------
+
+def signoff_paths():
+    """Header, netlist and run folder from the sign-off environment."""
+    paths = {}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        value = os.environ.get(name)
+        if not value:
+            raise RuntimeError(f"{name} is not set; run this bench through signoff")
+        paths[name] = Path(value)
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not paths[name].is_file():
+            raise RuntimeError(f"{name}: no such file {paths[name]}")
+    if not paths["SIGNOFF_DIR"].is_dir():
+        raise RuntimeError(f"SIGNOFF_DIR: no such folder {paths['SIGNOFF_DIR']}")
+    return paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"], paths["SIGNOFF_DIR"]
+
+
+def parallel_jobs(environ=None):
+    environ = os.environ if environ is None else environ
+    text = environ.get(JOBS_VARIABLE, str(DEFAULT_JOBS))
+    if not text.isdigit() or int(text) < 1:
+        raise RuntimeError(f"{JOBS_VARIABLE} must be a positive whole number, got {text!r}")
+    return int(text)
+
+
+def _subckts(path, pattern):
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    names = set()
+    for line in text.splitlines():
+        match = pattern.match(line)
+        if match:
+            names.add(match.group(1).lower())
+    return names
+
+
+def missing_cells(netlist):
+    """Cells that the included levels instantiate but nobody defines.
+
+    Kit devices (sg13_lv_nmos, cap_cmim, rppd) come from the model header and
+    are not checked.
+    """
+    definition = re.compile(r"\s*\.subckt\s+(\S+)", re.IGNORECASE)
+    instance = re.compile(r"^\s*x\S*\s.*?\s((?:gvs|sg13g2|ind)_\w+)(\s+\w+=\S+)*\s*$",
+                          re.IGNORECASE)
+    defined = _subckts(netlist, definition)
+    used = set()
+    for relative in INCLUDES:
+        path = ROOT / relative
+        if not path.is_file():
+            raise RuntimeError(f"{path}: no such file (run make first)")
+        defined |= _subckts(path, definition)
+        used |= _subckts(path, instance)
+    return sorted(used - defined)
+
+
+# ----------------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------------
+
+def pwl(initial, changes, edge=EDGE):
+    """PWL text of a logic input at 0 or {vdd}, with a ramp of edge at each change time."""
+    levels = {0: "0", 1: "{vdd}"}
+    if initial not in levels:
+        raise ValueError(f"logic level must be 0 or 1, got {initial!r}")
+    points = [(0.0, levels[initial])]
+    level = initial
+    last = 0.0
+    for when, new in sorted(changes):
+        if new not in levels:
+            raise ValueError(f"logic level must be 0 or 1, got {new!r}")
+        if new == level:
+            continue
+        if when < last + edge:
+            raise ValueError(f"change at {when!r} s comes within an edge of the one before")
+        points += [(when, levels[level]), (when + edge, levels[new])]
+        level = new
+        last = when + edge
+    if len(points) == 1:
+        return levels[initial]
+    return "pwl(" + " ".join(f"{when:.12g} {value}" for when, value in points) + ")"
+
+
+def code_bits(value, width):
+    return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+def input_sources(reset_release, loads, load_high, code_changes):
+    """V sources for rst_n, load, ph3..ph0 and g2..g0.
+
+    loads are rising-edge times and load_high the high time of every load, or
+    a list with one high time per load. code_changes is a list of (time,
+    phase, gain), the first at time 0 giving the starting codes.
+    """
+    if not code_changes or code_changes[0][0] != 0.0:
+        raise ValueError("the first code change must be at time 0")
+    highs = list(load_high) if isinstance(load_high, (list, tuple)) else [load_high] * len(loads)
+    if len(highs) != len(loads):
+        raise ValueError(f"{len(highs)} high times for {len(loads)} loads")
+    sources = {"rst_n": pwl(0, [(reset_release, 1)]),
+               "load": pwl(0, [edge for rise, high in zip(loads, highs)
+                               for edge in ((rise, 1), (rise + high, 0))])}
+    first = code_changes[0]
+    for name, width, field in (("ph", 4, 1), ("g", 3, 2)):
+        start = code_bits(first[field], width)
+        for position in range(width):
+            bit = width - 1 - position
+            changes = [(entry[0], code_bits(entry[field], width)[position])
+                       for entry in code_changes[1:]]
+            sources[f"{name}{bit}"] = pwl(start[position], changes)
+    return "\n".join(f"V{name}_drive {name}_drive 0 {text}" for name, text in sources.items())
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def transient_deck(title, header, netlist, sources, stop, output, vectors, ripple=0.0,
+                    max_step=MAX_STEP):
+    """Deck of the whole circuit that writes vectors to output with wrdata."""
+    includes = "\n".join(f".include {ROOT / relative}" for relative in INCLUDES[:-1])
+    saves = " ".join(vectors[1:] if vectors[0] == "time" else vectors)
+    return f"""* {title}
+.include {header}
+.include {netlist}
+{includes}
+.param ripple={ripple:.6g} rf_emf={RF_EMF:.6g}
+.include {ROOT / INCLUDES[-1]}
+
+* codes, strobe and reset
+{sources}
+
+* Trapezoidal integration is used because gear damps the tanks at a 20 ps step,
+* costing 0.8 dB and 18 deg at the output against a 5 ps reference (trap 0.1 dB
+* and 5 deg). KLU and reltol=1e-3 shorten the runs by a quarter to a half.
+.options klu method=trap reltol=1e-3
+
+.save {saves}
+
+.control
+set noaskquit
+set num_threads=1
+set numdgt=15
+set wr_singlescale
+set wr_vecnames
+tran 10p {stop:.12g} 0 {max_step:.6g}
+wrdata {output} {saves}
+.endc
+.end
+"""
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def log_faults(log_path):
+    path = Path(log_path)
+    if not path.is_file():
+        return [f"{path}: no log"]
+    return [line.strip() for line in path.read_text(errors="replace").splitlines()
+            if LOG_FAULT.search(line)]
+
+
+def _run_one(deck_path):
+    """Exit code, wall seconds and CPU seconds of one ngspice run."""
+    log_path = deck_path.with_suffix(".log")
+    start = time.monotonic()
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, time.monotonic() - start, usage.ru_utime + usage.ru_stime
+
+
+def run_decks(decks, folder, jobs):
+    """Write and run each deck (name to text) in folder, at most jobs at once.
+
+    Returns the wall and CPU time of each run in seconds, as (wall, cpu).
+    Raises RuntimeError naming every run that returned non-zero or logged an
+    error.
+    """
+    folder = Path(folder)
+    paths = {}
+    for name, text in decks.items():
+        paths[name] = folder / f"{name}.sp"
+        paths[name].write_text(text)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = dict(zip(paths, pool.map(_run_one, paths.values())))
+
+    failures = []
+    for name, (code, _, _) in results.items():
+        faults = log_faults(paths[name].with_suffix(".log"))
+        if code != 0 or faults:
+            shown = "; ".join(faults[:3]) or "no message"
+            failures.append(f"{name}: ngspice exit {code}, {shown}")
+    if failures:
+        raise RuntimeError("simulation failed: " + " | ".join(failures))
+    return {name: (wall, cpu) for name, (_, wall, cpu) in results.items()}
