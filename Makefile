@@ -7,12 +7,23 @@ export PDK      := ihp-sg13g2
 export TMPDIR   := /tmp
 export TERM     ?= xterm
 
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/gvs_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists layout extracted run test crossings
-all: netlists decoder layout extracted
+all: build/python.stamp netlists decoder layout extracted
+
+# Python packages that the benches, posts and tests import
+PYTHON_PACKAGES := numpy scipy pytest matplotlib
+
+build/python.stamp:
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
+	touch $@
 
 include rtl/decoder.mk
 
@@ -64,7 +75,6 @@ build/extracted/gvs_core_merged.spice: build/layout/gvs_core.gds layout/merge_fi
 # ----------------------------------------------------------------------------
 # Whole circuit at typical, and the tests with sign-off
 # ----------------------------------------------------------------------------
-PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 WALK_LOG := build/signoff/gvs.sim.walk/spec/walk/tt/command.log
@@ -127,3 +137,19 @@ build/crossings/%.log: $(CROSSING_INPUTS)
 	run=$*; rm -rf build/crossings/$$run; \
 	signoff sim $(CROSSING_CONFIG) $${run%%.*} --corner $${run#*.} --samples 0 \
 	  --out build/crossings/$$run >$@ 2>&1; echo "exit $$?" >>$@
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+# Typical curves from the run folders of a sign-off run, and the drawn core.
+# The label and the core's netlist are written on every curve, so give them
+# for the run that is plotted (PLOT_LABEL="CI run of commit abc1234, 2026-12-23").
+PLOT_RUNS  ?= build/signoff/gvs
+PLOT_LABEL ?= local run of commit $(shell git describe --always --dirty 2>/dev/null)
+PLOT_CORE  ?= extracted
+
+.PHONY: plots
+plots: build/python.stamp
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/plots.py $(PLOT_RUNS) doc/plots \
+	  --run "$(PLOT_LABEL)" --core $(PLOT_CORE)
+	$(PYTHON_EXE) doc/plots/gvs_core_layout.py build/layout/gvs_core.gds doc/plots/gvs_core_layout.png

@@ -94,7 +94,13 @@ The project is laid out as follows.
 | spice/        | gvs_core and gvs_top (hand-written SPICE) and the inductor model ind_q10 |
 | rtl/          | the decoder in SystemVerilog, its synthesis script and netlist writer    |
 | layout/       | the Magic script that draws gvs_core, and the finger merge of its extraction |
-| benches/      | ngspice testbenches, their command scripts and the measurement code      |
+| flow/         | the decoder through the PDK's stock OpenROAD flow, and its corner timing |
+| benches/      | ngspice decks, and one command script for each command bench of signoff/gvs.toml |
+| gvs/          | Python package: measurement code, transient-run helpers, the post scripts of the decks (gvs/post/), the behavioural model, and the readers of the logic and flow runs |
 | signoff/      | sign-off configuration, the locked limits and the pending list           |
-| tests/        | pytest tests of the measurement code and the decoder                     |
-| doc/          | datasheet, design review record and notes on design failures             |
+| tests/        | pytest tests of the package, the decoder testbenches and the planted faults |
+| doc/          | datasheet, its plots, the design review record and notes on design failures |
+
+Every bench of signoff/gvs.toml is named after its file: a deck is benches/NAME.sp, and a command bench
+runs `python3 -m benches.NAME` from the project's root, where the package gvs is found without being
+installed.

@@ -158,7 +158,7 @@ changes). The estimated wire loads that the core now covers were
 removed from gvs_top, and the loads between the other blocks stay.
 
 The locked row phase_rms of the drawn core is judged by signoff/core.toml on gvs_core alone, because
-every block of a bench in that configuration must be drawn. Its bench (benches/core_phase) drives the
+every block of a bench in that configuration must be drawn. Its bench (benches/core_phase.py) drives the
 VM inputs in ideal quadrature, loads each output with 5 nH in parallel with 300 ohm, and sets nbias by
 secant steps for 5.2 mA of VM tail current. The whole circuit's benches in signoff/gvs.toml simulate the
 same extracted core, so every row of section 3 is measured with it. The row's figures in the CI run

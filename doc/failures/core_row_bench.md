@@ -5,7 +5,7 @@ refused to measure it, because the hybrid, baluns, gain stages, tanks, bias and 
 bench have no layout, and it still refused with their layout set empty. A row of an analog configuration
 is judged on drawn cells alone.
 
-The row now has a bench of its own (benches/core_phase). It drives gvs_core in ideal quadrature at
+The row now has a bench of its own (benches/core_phase.py). It drives gvs_core in ideal quadrature at
 2.2 GHz into 5 nH in parallel with 300 ohm per side, sets the 24 VM control lines of each state from
 the mapping, and sets nbias by secant steps for 5.2 mA of VM tail current. A first version held nbias
 with a behavioural servo loop, whose operating point ran away to over 1 kV, and was replaced by the

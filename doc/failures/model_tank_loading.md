@@ -15,4 +15,4 @@ The core runs now inject a current into the tank with the gates held, which give
 for each set of lines and so the admittance that each switched unit adds. The chain runs at states 0
 and 4 inject the same current and read what comes back at the gates. With both terms the model and the
 transistors agreed within 0.001 deg at tt (signoff sim of the model bench, 2026-12-23, gvs_core from its
-schematic).
+extraction and the other blocks from their schematics).
