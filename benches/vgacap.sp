@@ -35,16 +35,19 @@ XCORE  vip vin vqp vqn t1p t1n vgp vgn t2p t2n nbias
 + g_on_6 g_on_5 g_on_4 g_on_3 g_on_2 g_on_1 g_on_0 g_off_6 g_off_5 g_off_4 g_off_3 g_off_2 g_off_1
 + g_off_0
 + vdd 0 gvs_core
-XTANKV vdd 0 t1p t1n gvs_tank l=5n cw=12.9e-6 rl=4.75e-6
+XTANKV vdd 0 t1p t1n gvs_tank l=5n cw=3e-6 rl=4.75e-6
 XTANKG vdd 0 t2p t2n gvs_tank l=3n cw=21.6e-6 rl=2.8e-6
+XDUM0  t2p g_on_0 t2n vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
+XDUM1  t2p g_on_1 t2n vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
+XDUM2  t2p g_on_2 t2n vdd sg13_lv_pmos w=1.0u l=2u ng=2 m=1
+XDUM3  t2p g_on_3 t2n vdd sg13_lv_pmos w=1.5u l=2u ng=3 m=1
+XDUM4  t2p g_on_4 t2n vdd sg13_lv_pmos w=1.5u l=2u ng=3 m=1
+XDUM5  t2p g_on_5 t2n vdd sg13_lv_pmos w=2.5u l=2u ng=5 m=1
+XDUM6  t2p g_on_6 t2n vdd sg13_lv_pmos w=3.0u l=2u ng=6 m=1
 XOUT   t2p t2n nbias rf_out vdd 0 gvs_outbuf
 Rload  rf_out 0 50
 
-* estimated wire loads, none on the measured gates
-Cw_t1p  t1p    0 40f
-Cw_t1n  t1n    0 40f
-Cw_t2p  t2p    0 30f
-Cw_t2n  t2n    0 30f
+* estimated wire load, as in the top level; the drawn core carries its own wiring
 Cw_out  rf_out 0 50f
 
 .control

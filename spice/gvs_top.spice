@@ -51,6 +51,19 @@ XACCV  t1p t1n vgp vgn vbv vss gvs_acc cw=32e-6
 * cw=21.6 um tilts it (5.7 and 3.3 dB) with 3.1 deg.
 XTANKG vdd vss t2p t2n gvs_tank l=3n cw=21.6e-6 rl=2.8e-6
 
+* The on switches of the VGA load t2 with more loss and capacitance than the
+* off ones, about 18 uS and 1.3 fF per unit at ff_hot_wcs, which lifted the low
+* gain codes above 20 log(n/24). Each gain group has a PMOS across the tank
+* that conducts while its units are off, 0.5 um by 2 um per unit, so the tank
+* sees the same load at every gain code.
+XDUM0  t2p g_on_0 t2n vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
+XDUM1  t2p g_on_1 t2n vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
+XDUM2  t2p g_on_2 t2n vdd sg13_lv_pmos w=1.0u l=2u ng=2 m=1
+XDUM3  t2p g_on_3 t2n vdd sg13_lv_pmos w=1.5u l=2u ng=3 m=1
+XDUM4  t2p g_on_4 t2n vdd sg13_lv_pmos w=1.5u l=2u ng=3 m=1
+XDUM5  t2p g_on_5 t2n vdd sg13_lv_pmos w=2.5u l=2u ng=5 m=1
+XDUM6  t2p g_on_6 t2n vdd sg13_lv_pmos w=3.0u l=2u ng=6 m=1
+
 * output buffer
 XOUT   t2p t2n nbias rf_out vdd vss gvs_outbuf
 

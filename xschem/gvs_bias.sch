@@ -1,4 +1,8 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ----------------------------------------------------------------------------
+* gvs_bias.sch    reference, mirrors and replica gate biases
+* ----------------------------------------------------------------------------
+}
 G {}
 K {}
 V {}
@@ -64,7 +68,7 @@ C {lab_pin.sym} 420 370 0 1 {name=p29 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 380 400 2 0 {name=p30 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 420 430 0 1 {name=p31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 400 0 1 {name=p32 sig_type=std_logic lab=vss}
-T {1/27 of the balun CS device} 470 390 0 0 0.2 0.2 {}
+T {0.72 um against the 16 um balun CS device, about 1/25 of its current at this lower Vds} 470 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 650 0 0 {name=C1 model=cap_cmim w=182.5e-6 l=182.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 620 0 1 {name=p33 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 400 680 0 1 {name=p34 sig_type=std_logic lab=vss}

@@ -1,4 +1,8 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ----------------------------------------------------------------------------
+* gvs_decap.sch    supply decoupling
+* ----------------------------------------------------------------------------
+}
 G {}
 K {}
 V {}

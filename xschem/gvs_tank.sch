@@ -1,4 +1,8 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ----------------------------------------------------------------------------
+* gvs_tank.sch    differential LC load with de-Q resistor
+* ----------------------------------------------------------------------------
+}
 G {}
 K {}
 V {}

@@ -1,4 +1,8 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ----------------------------------------------------------------------------
+* gvs_vgaunit.sch    one VGA unit steered after its pair
+* ----------------------------------------------------------------------------
+}
 G {}
 K {}
 V {}

@@ -1,4 +1,8 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ----------------------------------------------------------------------------
+* gvs_vmslice.sch    one vector-modulator unit with sign switches
+* ----------------------------------------------------------------------------
+}
 G {}
 K {}
 V {}
