@@ -18,22 +18,33 @@ ROOT = tr.ROOT
 INCLUDES = ["spice/gvs_core.spice", "spice/gvs_top.spice",
             "build/spice/gvs_decoder_held.spice", "benches/lib/code_pins.spice"]
 
-# Stacks: figure name and device path below xdut.xrf
+# Stacks: figure name and device path below xdut.xrf. Both devices of a pair
+# and both halves are probed, because a fault on one side leaves the other
+# side's margin as it was.
 STACKS = [
-    ("balun_cs",      "xbali.xm1"),
-    ("balun_sf",      "xbali.xm2"),
-    ("balun_sink",    "xbali.xm3"),
-    ("gain_pair",     "xgaini.xm1"),
-    ("gain_tail",     "xgaini.xm3"),
-    ("vm_pair",       "xcore.xi0.xm1"),
-    ("vm_switch",     "xcore.xi0.xs1"),
-    ("vm_dump",       "xcore.xq0.xs5"),
-    ("vm_tail",       "xcore.xdac.xmi0"),
-    ("vga_pair",      "xcore.xv0.xm1"),
-    ("vga_tail",      "xcore.xv0.xm3"),
-    ("vga_switch",    "xcore.xv0.xs1"),
-    ("output_sf",     "xout.xm1"),
-    ("output_sink",   "xout.xm3"),
+    ("balun_cs",        "xbali.xm1"),
+    ("balun_sf",        "xbali.xm2"),
+    ("balun_sink",      "xbali.xm3"),
+    ("balun_cs_q",      "xbalq.xm1"),
+    ("balun_sf_q",      "xbalq.xm2"),
+    ("balun_sink_q",    "xbalq.xm3"),
+    ("gain_pair",       "xgaini.xm1"),
+    ("gain_pair_m2",    "xgaini.xm2"),
+    ("gain_tail",       "xgaini.xm3"),
+    ("gain_pair_q",     "xgainq.xm1"),
+    ("gain_pair_q_m2",  "xgainq.xm2"),
+    ("gain_tail_q",     "xgainq.xm3"),
+    ("vm_pair",         "xcore.xi0.xm1"),
+    ("vm_pair_m2",      "xcore.xi0.xm2"),
+    ("vm_switch",       "xcore.xi0.xs1"),
+    ("vm_dump",         "xcore.xq0.xs5"),
+    ("vm_tail",         "xcore.xdac.xmi0"),
+    ("vga_pair",        "xcore.xv0.xm1"),
+    ("vga_pair_m2",     "xcore.xv0.xm2"),
+    ("vga_tail",        "xcore.xv0.xm3"),
+    ("vga_switch",      "xcore.xv0.xs1"),
+    ("output_sf",       "xout.xm1"),
+    ("output_sink",     "xout.xm3"),
 ]
 
 RECORD = re.compile(r"^margin (\w+) (\S+)$")

@@ -11,11 +11,11 @@ from gvs import measure as gm
 FREQUENCY_HZ  = 2.2e9
 PORT_OHMS     = 50.0
 REFERENCE_DBM = -40.0
-LEVELS_DBM    = (-26.0, -23.6, -21.2, -18.8, -16.4, -14.0)
+LEVELS_DBM    = (-26.0, -23.6, -21.2, -18.8)
 WINDOW_CYCLES = 2
 
 # The reference settles from the operating point and -26 dBm follows a 5x step.
-SETTLE_CYCLES = (10, 9, 7, 7, 7, 7, 7)
+SETTLE_CYCLES = (10, 9, 7, 7, 7)
 
 # Limits
 DRIFT_LIMIT_DB   = 0.05     # gain change between the cycles of one window

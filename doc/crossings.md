@@ -42,13 +42,13 @@ balun supply filter, 6 um VGA switches and R2 of the vbv replica at 16.4 um.
 | Phase change, 0.5 ohm to 0 (deg)  | 0.3 max   | 0.37 (2)    | 0.32 (2)   | supply  |
 | VM compression at 100 mV (dB)     | 0.3 max   | 0.65 (2)    | 0.47 (2)   | vmcomp  |
 
-(1) Missed. Every code below 7 lies above 20 log(n/24) by an amount that grows as fewer units are on
-(1.02 dB at code 0, 0.33 dB at code 6, the same in every state). The pattern fits the VGA tank's
-detuning: an on switch loads the tank with about 1.1 fF more than an off one (6.0 against 4.9 fF at tt),
-so the tank, tuned a little below 2.2 GHz, would move further down as units turn on and the high codes
-would lose gain, more so with slow passives, which put the tank lower still. No run separated this cause
-from others. The row is listed in signoff/pending and was not mended: retuning the tank toward 2.2 GHz
-raises the phase drift across the gain codes, which is a row of the specification.
+(1) Missed by the design of that run. Every code below 7 lay above 20 log(n/24), by 1.02 dB at code 0,
+because each VGA unit that turns on adds loss and capacitance across the VGA tank. A PMOS across the
+tank for each gain group, conducting while the group is off, now keeps the tank's load the same at every
+code, and the gain bench reads 0.09 dB at ff_hot_wcs with a gain range of 18.01 dB and a phase drift of
+0.49 deg (signoff sim, 2026-12-23, gvs_core extracted). The attempts are recorded in the note on the
+gain-step error at the ff_hot_wcs crossing (doc/failures). The other crossing benches were not rerun
+for that change.
 
 (2) Missed. These rows also miss at the four sign-off corners and are listed in signoff/pending.
 

@@ -62,9 +62,16 @@ the phase drift rose at both corners and came within 0.45 deg of its limit at tt
 
 ## 3 Outcome
 
-The PMOS load of attempt 2 meets the row at ff_hot_wcs with 0.91 dB to spare and lowers the phase
-drift across the gain codes at the three corners run. It is proposed as a change of gvs_top and has not
-been applied to the project files. Before the crossing row leaves signoff/pending, the benches that
-include gvs_top (gain, phase, sparam, supply, margins, walk, sideband, p1db and noise) must be run at
-the four sign-off corners and both crossings, and the tank copies in the vgacap and vmcomp benches and
-in the model bench must receive the same load.
+The PMOS load of attempt 2 is taken into gvs_top, with the devices of a group drawn as fingers of one
+transistor (0.5 um per finger, 2 um long) instead of a multiplier. The model bench and the vgacap and
+vmcomp benches carry the same load beside their own tank copies. The gain bench of the design as taken
+(signoff sim, 2026-12-23, gvs_core extracted) reads the figures below.
+
+| Corner     | Step error | Gain range | Phase drift |
+|------------|------------|------------|-------------|
+| tt         | 0.22 dB    | 18.28 dB   | 0.77 deg    |
+| ff_hot_wcs | 0.09 dB    | 18.01 dB   | 0.49 deg    |
+
+The row is met at ff_hot_wcs with 0.91 dB to spare, and the phase drift across the gain codes falls at
+both corners. The sign-off corners are judged by the CI run, and the other crossing benches were not
+rerun for this change.

@@ -13,3 +13,10 @@ losing the tail headroom again. A second trial at tt kept 12 um and put 200 ohm 
 each pair source, which gave 0.24 dB and cost 2.3 dB of VM gain, and 100 ohm gave 0.33 dB for 1.2 dB.
 
 No fix is in the design yet. The row vm_compression stays in the pending list with these figures.
+
+The vmcomp bench carried the VM tank capacitor (cw = 12.9 um), VGA coupler (22 um) and wire loads of the
+design before the core was drawn, while gvs_top had moved to 3 um, 32 um and the extracted wiring. With
+the bench's loads made those of gvs_top, the CI run of commit 1907cba (2026-12-23, gvs_core extracted)
+reads 0.33 dB at tt, 0.36 dB at ss_cold, 0.31 dB at ss_hot and 0.38 dB at ff_cold, so the row still
+misses, by less. The trials above were made on the earlier bench and were not repeated.
+
