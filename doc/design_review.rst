@@ -91,11 +91,12 @@ called a block bench.
      - serious
      - Carrying the decoder through a 21-level p1db ladder takes 23 to 53 minutes a run.
      - p1db holds its codes on gvs_top's pins through the decoder with its flops held (DR-12), and uses
-       a small-signal reference and six levels.
+       a small-signal reference and four levels from -26 to -18.8 dBm, which bracket the compression
+       point at every corner.
        Transients use a 20 ps maximum step and save only the nodes that they measure. A bench that would
        run over 8 minutes splits its states into parallel single-thread runs.
      - The wall and CPU time of each transient run is printed by its bench and recorded in the
-       datasheet, section 6.
+       datasheet, section 10.
    * - DR-8
      - moderate
      - The hybrid alone gives 6.2 to 8.2 dB of noise figure and the gain stage adds more, so the chain
@@ -116,7 +117,8 @@ called a block bench.
      - moderate
      - With w R C at 0.995 the hybrid alone costs 4.37 deg at ff_cold and 4.41 deg at ss_hot.
      - w R C is centred at 1.010 at tt (100.15 ohm and 729.5 fF).
-     - phase at every corner. The model's per-corner hybrid term comes with the model.
+     - phase at every corner, and the model bench prints the hybrid's own RMS phase error at every
+       corner (hybrid_rms_phase_err_deg, 0.17 deg at tt and 3.76 to 4.14 deg at the other corners).
    * - DR-11
      - serious
      - The lines replaced by a code change released on the falling edge of load, so for as long as
@@ -153,7 +155,8 @@ called a block bench.
      - walk prints, for the 2 to 10 and 0 to 8 steps, the time from the load edge to the last new line
        reaching 93 % of vdd and to the first replaced line leaving it (row release_ratio, at least
        1.5), and the lowest tail voltage of the changed units (row step_tail_min, at least 0.15 V), at
-       every corner. The flow bench counts the delay cells once the flow is built.
+       every corner. The flow bench fails unless the routed netlist holds all 21 delay cells (21
+       and 38 line drivers in the CI run of commit f36b0bd).
    * - DR-15
      - serious
      - With g2 and g0 swapped at the decoder instance, codes 1 and 4 and codes 3 and 6 exchange while
@@ -170,4 +173,4 @@ called a block bench.
        copy of DR-11 (1050 transistors). A maximum step above 20 ps is taken only where a recorded
        comparison with a 5 ps reference allows it.
      - The synthesis log gives the cell count. The step comparison is recorded in the datasheet,
-       section 6.
+       section 10.

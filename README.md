@@ -20,53 +20,58 @@ The block diagram is shown below.
 ```
  rf_in -C- 3.6n -+- R -+- i -[balun]-C-[gain]=+
                  |     C                       +=[VM, 2 x 13 slices]=[tank]=C=[VGA, 24 units]=[tank]=[follower + dummy]- rf_out
-                 +- C -+- q -[balun]-C-[gain]=+          |                            |
-                 10k to vb (RF ground)            [26 unit tail sources]      gain lines and complements
+                 +- C -+- q -[balun]-C-[gain]=+          |                            |      |
+                 10k to vb (RF ground)            [26 unit tail sources]     gain lines    [7 PMOS loads, on while their group is off]
  ph[3:0] g[2:0] load rst_n -> [decoder, make before break] -> plus, minus, dump and gain lines
  ibias 100 uA -> [bias mirrors and replica gate biases] -> every tail and gate bias
 ```
 
 ## 1 Results
 
-The last CI run (`.ci/run` in a fresh clone of commit d6ed86c on 8 cores with an empty HOME,
-2026-12-23) took 3173 s (52.9 minutes) of wall time and passed. The run before it, of commit 806800c
-(the same circuits; the commits between change comments and documents only), took 2640 s (44.0 minutes)
-and printed the same figures; the CPU time of each transient run was about a fifth higher in the later
-run, with no other simulation of this project running beside it. Both simulated gvs_core from its
-extracted layout and the other blocks from their schematics. signoff/core.toml ended SIGNOFF PASS, and
-signoff/gvs.toml ended SIGNOFF OPEN: every row that failed is listed in signoff/pending (the supply
-coupling, the VM compression, and the model, logic and flow rows that are not built yet). Only SIGNOFF
-PASS is signed off.
+The last CI run (`.ci/run` in a fresh clone of commit f36b0bd on 8 cores with an empty HOME,
+2026-12-23) took 2695 s (44.9 minutes) of wall time and passed. It simulated gvs_core from its extracted layout and
+the other blocks from their schematics. signoff/core.toml ended SIGNOFF PASS, and signoff/gvs.toml ended
+SIGNOFF OPEN: the rows that failed (supply coupling and VM compression) are listed in signoff/pending
+with their attempts and best figures, together with the stretch rows, one design review check and the
+crossing corners' misses. Only SIGNOFF PASS is signed off. The run before it, of commit 1907cba (the
+same circuits with the p1db ladder to -14 dBm and the model's fault aimed at the lowest S21), took
+3630 s.
 
-Figures at tt from those runs (core extracted):
+Figures at tt from that run are listed below. Extracted means the whole circuit with gvs_core
+extracted, and model the behavioural model fitted at the same corner.
 
-| Row                                 | Limit         | Figure at tt   | Bench    |
-|-------------------------------------|---------------|----------------|----------|
-| RMS phase error, 2.2 GHz            | 5 deg max     | 0.72 deg       | phase    |
-| RMS gain error, 2.2 GHz             | 1 dB max      | 0.14 dB        | phase    |
-| Lowest S21, 2.0 to 2.3 GHz          | 4 dB min      | 8.70 dB        | sparam   |
-| Gain control range                  | 15 dB min     | 17.2 dB        | gain     |
-| Phase drift across the gain codes   | 5 deg max     | 3.06 deg       | gain     |
-| States landed in the walk           | 17 min        | 17             | walk     |
-| Supply power                        | 40 mW max     | 34.7 mW        | walk     |
-| Sideband at 20 MHz offset           | -36 dBc max   | -40.8 dBc      | sideband |
-| Input P1dB (stretch)                | -20 dBm min   | -21.7 dBm      | p1db     |
-| Noise figure (stretch)              | 12 dB max     | 14.9 dB        | noise    |
+| Row                                 | Limit         | Figure at tt   | Bench    | Source    |
+|-------------------------------------|---------------|----------------|----------|-----------|
+| RMS phase error, 2.2 GHz            | 5 deg max     | 0.72 deg       | phase    | extracted |
+| RMS gain error, 2.2 GHz             | 1 dB max      | 0.14 dB        | phase    | extracted |
+| Lowest S21, 2.0 to 2.3 GHz          | 4 dB min      | 8.65 dB        | sparam   | extracted |
+| Gain control range                  | 15 dB min     | 18.3 dB        | gain     | extracted |
+| Phase drift across the gain codes   | 5 deg max     | 0.77 deg       | gain     | extracted |
+| States landed in the walk           | 17 min        | 17             | walk     | extracted |
+| Supply power                        | 40 mW max     | 34.7 mW        | walk     | extracted |
+| Sideband at 20 MHz offset           | -36 dBc max   | -40.8 dBc      | sideband | extracted |
+| Model against transistors           | 1 deg max     | 0.0006 deg     | model    | model     |
+| Decoder bench failures, code pairs  | 0 max, 128 min | 0, 128        | logic    | RTL and netlist |
+| Unknown outputs after reset         | 0 max         | 0              | reset    | RTL and netlist |
+| Route violations, setup and hold slack | 0, 0 ns min, 0 ns min | 0, 5.91 ns, 0.47 ns | flow | routed decoder |
+| Input P1dB (stretch)                | -20 dBm min   | -21.7 dBm      | p1db     | extracted |
+| Noise figure (stretch)              | 12 dB max     | 14.9 dB        | noise    | extracted |
 
 Over the four corners they read: RMS phase error 0.72 to 4.43 deg (32 mismatch samples at tt 0.67
-to 0.88 deg), lowest S21 5.06 dB (ss_hot), phase drift 1.23 to 4.55 deg, gain range at least 17.2 dB,
-largest gain-step error 0.85 dB, sideband -41.98 to -37.53 dBc (ss_cold), S11 and S22 at most -12.8 and
--10.7 dB, mu at least 1.17, least Vds margin 53.6 mV (ss_hot). The datasheet gives every figure at every
-corner. The drawn core passes the PDK's KLayout DRC with no error and matches its schematic in LVS, and
-its own row is met at every corner in signoff/core.toml. Rows not met or not built yet are listed in
-signoff/pending, which CI prints.
+to 0.88 deg, and the model's 200 draws 0.78 deg on average), lowest S21 5.00 dB (ss_hot), phase drift
+0.15 to 0.77 deg, gain range at least 18.1 dB, largest gain-step error 0.44 dB, sideband -42.0 to
+-37.3 dBc (ss_cold), S11 and S22 at most -12.8 and -10.7 dB, mu at least 1.17, least Vds margin 53.6 mV
+(ss_hot), and the model within 0.15 deg of the transistors. The datasheet gives every figure at every
+corner with its source, the model's records over all 128 code pairs, the typical curves and the planted
+faults. The drawn core passes the PDK's KLayout DRC with no error and matches its schematic in LVS, and
+its own row is met at every corner in signoff/core.toml.
 
 ## 2 Set-up
 
 The project needs the installed `signoff` command, which is its sign-off. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. The other tools are ngspice 45, xschem, Yosys, Icarus Verilog,
-Magic, Netgen and KLayout, and Python 3 with numpy, scipy and pytest, with the IHP SG13G2 PDK under
-$PDK_ROOT.
+Magic, Netgen and KLayout, the PDK's stock OpenROAD flow under $FLOW_HOME, and Python 3 with numpy,
+scipy, pytest and matplotlib, which `make` installs with pip, with the IHP SG13G2 PDK under $PDK_ROOT.
 
 Two commands do all the work on a fresh machine:
 
@@ -83,6 +88,10 @@ coupling capacitors under 0.5 fF at both ends, so the benches simulate 450 core 
 transistors with fast passives, and fast transistors with slow passives), outside CI, in about 8
 minutes. Its results are in the record of the crossing corners (doc/, GenVectorShifter crossing
 corners, section 2).
+
+`make plots` redraws the datasheet's typical curves in doc/plots/ from the run folders that `make test`
+leaves in build/signoff/gvs (PLOT_LABEL names the run on each figure), and the picture of the drawn
+core from its GDS.
 
 ## 3 Files
 

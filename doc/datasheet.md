@@ -3,7 +3,7 @@
 ## 1 Description
 
 GenVectorShifter is a 2.2 GHz active vector-modulator phase shifter on IHP SG13G2 with sg13_lv devices.
-It gives 16 phase states 22.5 deg apart and 8 gain states over at least 17.2 dB (gain bench in the CI run of commit 806800c, core extracted), from one 1.2 V supply
+It gives 16 phase states 22.5 deg apart and 8 gain states over at least 18.1 dB (gain bench in the CI run of commit f36b0bd, core extracted), from one 1.2 V supply
 (1.08 to 1.32 V) over 0 to 70 C. The phase and gain codes are latched on the rising edge of load. The
 decoder registers the 7 code bits and drives each control line from the decode of the registered code
 ORed with the decode of a copy delayed by three kept delay cells, so new lines assert on the edge and the
@@ -18,9 +18,10 @@ gate capacitance, so that supply ripple reaches its common-source output only in
 stages drive the I and Q halves of the vector modulator. Each half has 13 unit slices in segments of 5,
 4, 3 and 1, each slice a unit pair on its own 0.2 mA tail with plus, minus and dump switches, so that the
 weights 0, 5, 9, 12 and 13 are set by counting units. The modulator's inductive tank is AC-coupled to a
-VGA of 24 units, whose switches steer each unit's current to a second tank or to vdd; beside each on
+VGA of 24 units, whose switches steer each unit's current to a second tank or to vdd. Beside each on
 switch sits an always-off copy that goes to the other output, so that a unit that is off couples its
-pair drain equally into both outputs. A follower on
+pair drain equally into both outputs. Each gain group also has a PMOS across the VGA tank that conducts
+while the group is off, so the tank sees the same loss and capacitance at every gain code. A follower on
 one side of that tank drives rf_out through a DC block and a 10 ohm series rppd, and a matched follower
 drives an on-chip 50 ohm load, so the two signal currents cancel in vdd.
 
@@ -42,55 +43,75 @@ The top cell gvs_top has the pins listed below.
 ## 3 Performance
 
 The table below gives the specification's rows at the four corners from the `signoff run` of `.ci/run`
-in a fresh clone on 2026-12-23 (commit 806800c), with gvs_core simulated from its extraction (fingers
-merged) and the other blocks from the schematic with estimated wire loads, without mismatch. A dash
-marks a corner that the row is not judged at.
+in a fresh clone on 2026-12-23 (commit f36b0bd). The source column says where each figure comes from.
+Extracted means the whole circuit with gvs_core simulated from its extraction (fingers merged) and the
+other blocks from their schematics with estimated wire loads, without mismatch. Model means the
+behavioural model of section 5, fitted to block runs of the same corner. A dash marks a corner that the
+row is not judged at.
 
-| Row                               | Limit        | tt       | ss_cold  | ss_hot   | ff_cold  |
-|-----------------------------------|--------------|----------|----------|----------|----------|
-| RMS phase error (deg)             | 5 max        | 0.72     | 3.53     | 3.69     | 4.43     |
-| RMS gain error (dB)               | 1 max        | 0.14     | 0.54     | 0.56     | 0.66     |
-| Lowest S21, 2.0 to 2.3 GHz (dB)   | 4 min        | 8.70     | 7.62     | 5.06     | 10.20    |
-| Highest S11 (dB)                  | -7 max       | -15.2    | -16.6    | -16.5    | -12.8    |
-| Highest S22 (dB)                  | -7 max       | -12.1    | -13.2    | -13.6    | -10.7    |
-| Least mu, 0.1 to 20 GHz           | 1 min        | 1.23     | 1.28     | 1.29     | 1.17     |
-| Gain range (dB)                   | 15 min       | 17.22    | 17.32    | 17.21    | 17.40    |
-| Phase drift across gain (deg)     | 5 max        | 3.06     | 1.26     | 1.23     | 4.55     |
-| Walk, states landed               | 17 min       | 17       | 17       | 17       | 17       |
-| Sideband, worst state (dBc)       | -36 max      | -40.78   | -37.53   | -38.92   | -41.98   |
-| Supply power (mW)                 | 40 max       | 34.7     | -        | -        | -        |
-| Input P1dB, stretch (dBm)         | -20 min      | -21.7    | -23.4    | -21.0    | -24.0    |
-| Noise figure, stretch (dB)        | 12 max       | 14.9     | -        | -        | -        |
+| Row                               | Limit     | tt       | ss_cold  | ss_hot   | ff_cold  | Source    |
+|-----------------------------------|-----------|----------|----------|----------|----------|-----------|
+| RMS phase error (deg)             | 5 max     | 0.72     | 3.53     | 3.69     | 4.43     | extracted |
+| RMS gain error (dB)               | 1 max     | 0.14     | 0.54     | 0.56     | 0.66     | extracted |
+| Lowest S21, 2.0 to 2.3 GHz (dB)   | 4 min     | 8.65     | 7.56     | 5.00     | 10.23    | extracted |
+| Highest S11 (dB)                  | -7 max    | -15.2    | -16.6    | -16.5    | -12.8    | extracted |
+| Highest S22 (dB)                  | -7 max    | -12.1    | -13.2    | -13.6    | -10.7    | extracted |
+| Least mu, 0.1 to 20 GHz           | 1 min     | 1.23     | 1.28     | 1.29     | 1.17     | extracted |
+| Gain range (dB)                   | 15 min    | 18.28    | 18.31    | 18.09    | 18.50    | extracted |
+| Phase drift across gain (deg)     | 5 max     | 0.77     | 0.50     | 0.15     | 0.72     | extracted |
+| Walk, states landed               | 17 min    | 17       | 17       | 17       | 17       | extracted |
+| Sideband, worst state (dBc)       | -36 max   | -40.77   | -37.30   | -38.89   | -42.00   | extracted |
+| Supply power (mW)                 | 40 max    | 34.7     | -        | -        | -        | extracted |
+| Model against transistors (deg)   | 1 max     | 0.0006   | 0.14     | 0.14     | 0.12     | model     |
+| Logic bench failures              | 0 max     | 0        | -        | -        | -        | RTL and netlist |
+| Code pairs checked                | 128 min   | 128      | -        | -        | -        | RTL and netlist |
+| Unknown outputs after reset       | 0 max     | 0        | -        | -        | -        | RTL and netlist |
+| Route violations                  | 0 max     | 0        | -        | -        | -        | routed decoder |
+| Setup slack, slow and fast (ns)   | 0 min     | 5.91     | -        | -        | -        | routed decoder |
+| Hold slack, slow and fast (ns)    | 0 min     | 0.47     | -        | -        | -        | routed decoder |
+| Input P1dB, stretch (dBm)         | -20 min   | -21.7    | -23.3    | -21.0    | -23.9    | extracted |
+| Noise figure, stretch (dB)        | 12 max    | 14.9     | -        | -        | -        | extracted |
 
 The rows of the project's own configuration from the same run are given below.
 
 | Row                                        | Limit    | tt       | ss_cold  | ss_hot   | ff_cold  |
 |--------------------------------------------|----------|----------|----------|----------|----------|
-| Largest gain-step error against 20 log(n/24) (dB) | 1 max | 0.84 | 0.74     | 0.85     | 0.67     |
+| Largest gain-step error against 20 log(n/24) (dB) | 1 max | 0.22 | 0.26     | 0.03     | 0.44     |
 | Least Vds margin (mV)                      | 50 min   | 76.2     | 62.3     | 53.6     | 63.5     |
 | Lowest unit tail voltage in a change (V)   | 0.15 min | 0.361    | 0.202    | 0.225    | 0.508    |
 | Release ratio, worse step                  | 1.5 min  | 1.76     | 1.63     | 1.72     | 1.82     |
 | Phase change, 0.5 ohm to 0 (deg)           | 0.3 max  | 0.33 (1) | 0.34 (1) | 0.33 (1) | 0.34 (1) |
-| VM compression at 100 mV (dB)              | 0.3 max  | 0.52 (1) | 0.66 (1) | 0.53 (1) | 0.52 (1) |
+| VM compression at 100 mV (dB)              | 0.3 max  | 0.33 (1) | 0.36 (1) | 0.31 (1) | 0.38 (1) |
 
 (1) Missed, and listed in signoff/pending with the attempts made.
 
 The same run simulated 32 mismatch samples of the phase bench at tt, whose RMS phase error lies between
-0.67 and 0.88 deg. The hybrid's w R C moves by about 20 % over the passive corners, and that alone
-accounts for most of the RMS phase error away from tt. The supply power in the walk is 27.6 mW at
-ss_cold, 28.7 mW at ss_hot and 41.6 mW at ff_cold (1.32 V), where no row applies.
+0.67 and 0.88 deg (mean 0.74 deg). The hybrid's w R C moves by about 20 % over the passive corners, and
+that alone accounts for most of the RMS phase error away from tt (the model's hybrid term is 3.76 to
+4.14 deg there). The supply power in the walk is 27.6 mW at ss_cold, 28.7 mW at ss_hot and 41.6 mW at
+ff_cold (1.32 V), where no row applies.
 
-The sideband was -35.91 dBc at ss_cold before the balun supply filter (CI run of 2026-12-23 on commit
-9d82038, 4 um VGA switches); the filter lowered it by about 3 dB at every corner, which made room for
-6 um VGA switches and the 50 mV of headroom (doc/failures, notes on the supply sideband and on VGA unit
-headroom).
+The records that are too long for transistor runs come from the model and are listed below, from the
+model bench of the same run. The band figures are the worst over 7 frequencies from 2.0 to 2.3 GHz and
+all 8 gain codes, so over all 128 code pairs. The spread is of 200 mismatch draws at tt, 2.2 GHz and
+gain code 7.
+
+| Model record                                   | tt     | ss_cold | ss_hot | ff_cold |
+|------------------------------------------------|--------|---------|--------|---------|
+| RMS phase error, 2.2 GHz, gain code 7 (deg)    | 0.72   | 3.67    | 3.84   | 4.31    |
+| Worst RMS phase error over the band (deg)      | 2.15   | 4.55    | 4.71   | 6.21    |
+| Worst RMS gain error over the band (dB)        | 0.32   | 0.69    | 0.71   | 0.93    |
+| Mismatch spread, mean / largest (deg)          | 0.78 / 1.10 | - | -      | -       |
+
+The worst band figure lies at 2.0 GHz, where the hybrid's w R C is 1/1.1 of its value at 2.2 GHz. At
+ff_cold it exceeds the 5 deg that the specification sets at 2.2 GHz. No row applies to it.
 
 ## 4 Design review checks
 
 The operating-point checks at the four corners are given below, from the same CI run. The offsets come
 from the phase bench without mismatch, so they show that the DC paths are symmetric. The margins bench
-gives the least Vds - Vdsat over the balun, gain-stage, VM, unit-tail, VGA and output devices, with
-gvs_core from its schematic, because the extraction adds capacitance only and leaves the operating
+gives the least Vds - Vdsat over the balun, gain-stage, VM, unit-tail, VGA and output devices, both
+devices of each pair and both halves, with gvs_core from its schematic, because the extraction adds capacitance only and leaves the operating
 point as it is.
 
 | Figure                                | tt       | ss_cold  | ss_hot   | ff_cold  |
@@ -100,7 +121,7 @@ point as it is.
 | Least Vds margin (mV), 50 min         | 76.2     | 62.3     | 53.6     | 63.5     |
 | Stack with the least margin           | VM pair  | VGA pair | VGA pair | VM pair  |
 | Phase change, 0.5 ohm to 0 (deg)      | 0.33 (1) | 0.34 (1) | 0.33 (1) | 0.34 (1) |
-| VM compression at 100 mV (dB), 0.3 max | 0.52 (1) | 0.66 (1) | 0.53 (1) | 0.52 (1) |
+| VM compression at 100 mV (dB), 0.3 max | 0.33 (1) | 0.36 (1) | 0.31 (1) | 0.38 (1) |
 
 (1) Missed, and listed in signoff/pending.
 
@@ -108,7 +129,7 @@ The phase change with the supply resistance is almost entirely a shift common to
 12.5 mV DC drop across the 0.5 ohm, and its spread about that shift was 0.014 deg at ff_cold (a one-state AC deck of the schematic, before the core was drawn). The
 operating points of the AC benches are found by gmin stepping, because direct Newton iteration diverges
 on the decoder's gate chains. The noise shares at tt in state 0 are 41 % in the baluns, 33 % in the gain
-stages, 10 % in the hybrid, 7 % in the drawn core and 4 % in the source (noise bench of the same run).
+stages, 10 % in the hybrid, 7 % in the drawn core and 4 % in the source (noise bench of the same run, 14.9 dB).
 
 The walk checks each code change that the decoder makes before it breaks. The table below gives, for the
 2 to 10 step and for the 0 to 8 step with load held high for 50 ns, the time from the load edge to the
@@ -123,13 +144,107 @@ the changed units, and where the held-load step lands 10 ns after the edge.
 | Lowest tail voltage (V, 0.15 min)        | 0.361       | 0.202       | 0.225       | 0.508       |
 | Held-load step against state 8           | -0.1 deg, 0.02 dB | 2.2 deg, 0.30 dB | 1.2 deg, 0.41 dB | 0.4 deg, -0.12 dB |
 
-## 5 Drawn core
+## 5 Behavioural model
+
+The behavioural model (gvs/model.py) gives S21 of any code pair from block figures, so that the records
+too long for transistor runs come from it: every one of the 128 code pairs across 2.0 to 2.3 GHz, and
+a 200-draw mismatch spread. For phase state k and gain code g it reads as follows:
+
+    i_h(k) = F_h + sum over the segments on of (s n g_u,h (1 + e_h,seg) + c_h,seg)
+    Y(k,g) = Y_0(g) + N(k) Y_u
+    v_t    = sum over h of i_h a_h u_h / (Y(k,g) - sum over h of i_h b_h w_h)
+    S21    = 2 G(g) v_t
+
+Here h is the I or Q half, u_h the hybrid's output per volt of source EMF with the baluns as load (so
+u_Q / u_I is the loaded j w R C), a_h the gain from a balun's gate to the VM gates, b_h what the tank
+voltage feeds back to those gates through the pairs, g_u,h the short-circuit tank current of one unit
+per gate volt, s the sign and n the units of a segment, e and c a segment's relative error and its
+current common to plus and minus, F_h the feedthrough of a half whose segments are all dumped, N(k) the
+units switched to the VM tank (13 in states 0, 4, 8 and 12, 17 or 18 in the others), Y_0 the tank's
+admittance with none switched, Y_u the admittance that each switched unit adds, w_h the signed weight
+and G(g) the VGA's output per tank volt at gain code g. The feedback and tank-loading terms are needed,
+because the tank's load follows the number of switched units (doc/failures, note on the model's tank
+loading).
+
+The model bench (benches/model.py) runs its block decks through the same header and netlist as every
+other bench at each corner, and the figures are fitted afresh at each corner:
+
+| Deck   | Blocks                                                      | Runs                                                        |
+|--------|-------------------------------------------------------------|-------------------------------------------------------------|
+| hybrid | match and hybrid, loaded by both baluns, couplers and gain stages | AC, 2.0 to 2.3 GHz in 7 points                       |
+| chain  | baluns, couplers and gain stages, with the core as load     | states 0 and 4, a drive at both balun gates, then a current into the VM tank |
+| core   | VM, unit tails, VGA and output, from an ideal drive at the VM gates | each segment plus and minus alone, every half dumped, gain codes 0 to 7, each with a current into the VM tank |
+| states | the whole chain (the phase bench's deck)                     | the 16 states at 2.2 GHz and gain code 7                    |
+
+At tt it also runs the hybrid, chain and core decks with the PDK's mismatch sections at 8 fixed seeds
+(1001 to 1008). The spread of the hybrid's and the chain's I/Q ratio and of each segment's current
+about the nominal run gives the deviations from which the model draws 200 samples with a fixed seed
+(2026).
+
+The figures of the fit from the model bench of the same CI run are listed below. The hybrid's ratio is
+u_Q / u_I at 2.2 GHz, the chain gain that of the I half, and the unit gm that of one I unit.
+
+| Figure                                    | tt      | ss_cold | ss_hot  | ff_cold |
+|-------------------------------------------|---------|---------|---------|---------|
+| Transistors, RMS phase error (deg)        | 0.719   | 3.532   | 3.691   | 4.431   |
+| Model, RMS phase error (deg)              | 0.718   | 3.672   | 3.836   | 4.309   |
+| Agreement (deg), 1 max                    | 0.0006  | 0.140   | 0.145   | 0.122   |
+| Hybrid ratio (dB / deg)                   | 0.02 / 89.61 | 1.61 / 89.72 | 1.67 / 89.73 | -1.77 / 89.43 |
+| Hybrid alone, RMS phase error (deg)       | 0.17    | 3.76    | 3.91    | 4.14    |
+| Chain gain (dB)                           | 7.59    | 8.15    | 7.23    | 7.78    |
+| Unit gm (mS)                              | 0.586   | 0.559   | 0.519   | 0.660   |
+| VGA range, code 0 to 7 (dB)               | 18.52   | 18.52   | 18.31   | 18.70   |
+
+The mismatch deviations at tt, from the 8 seeded runs, are 0.031 dB and 0.14 deg for the hybrid's
+ratio, 0.13 dB and 0.22 deg for the chain's Q/I gain, and 0.73 % and 0.14 deg for one unit's current.
+The 200 draws give an RMS phase error of 0.78 deg on average (standard deviation 0.080 deg, largest
+1.10 deg), against 0.74 deg on average (0.67 to 0.88 deg) for the transistors' 32 samples of the phase
+bench. The model's deviations come from 8 seeded runs of each block, so they carry the uncertainty of 8
+samples. The two spreads are compared in section 8.
+
+The model is tested by known answers: with an unloaded RC-CR hybrid at w R C = 1 and ideal units every
+state lands on the angle of its weights, which leaves only the 0.085 deg RMS error of the weight table
+itself, and a 10 % error in w R C gives the closed-form 1.94 deg. A missing or garbled parameter file
+fails.
+
+## 6 Decoder
+
+The decoder is judged by three benches that no analog corner bears on, from the same CI run.
+
+| Figure                                             | Value    | Bench |
+|----------------------------------------------------|----------|-------|
+| Mismatches against the reference mapping            | 0        | logic |
+| Code pairs loaded and checked                       | 128      | logic |
+| Loads, each ordered transition and reload once      | 16,386   | logic |
+| Unknown outputs after reset, before and after the first load | 0 | reset |
+| Detailed-route violations                           | 0        | flow  |
+| Worst setup slack, slow / fast (ns)                 | 5.91 / 8.24 | flow |
+| Worst hold slack, slow / fast (ns)                  | 1.05 / 0.47 | flow |
+| Kept delay cells / line drivers in the routed netlist | 21 / 38 | flow |
+
+The logic bench (tests/decoder/gvs_decoder_tb.sv) drives the RTL and the synthesised netlist in Icarus
+through an order-2 de Bruijn sequence of the 128 code pairs, so every transition and every reload of a
+held pair is loaded once, with a reset halfway and strobe widths shorter and longer than the release
+delay. After each load it checks every line against its reference mapping, that every segment and group
+keeps a line high through the change, that each changed line moves exactly once and that a reload moves
+none. The PDK's Verilog model of the delay cell has no delay, so the runs with the PDK's cells cannot see
+the release overlap. Runs with stand-in delay cells of 0.45 ns check that it is there, and its length
+on transistors is judged by the walk's rows (step_tail_min, release_ratio, hold_landed) at every corner.
+
+The flow (flow/run.sh) takes the decoder through the PDK's stock OpenROAD flow with the slow and fast
+Liberty corners, then times the routed design at each corner with a 5 % derate. The load strobe has a
+100 ns period from the 10 MHz reload, the codes arrive 20 % of the period ahead of its edge and hold for
+5 %, and each line drives 0.18 pF. The delay cells, line drivers and the gates ahead of them are kept
+(dont_touch), because placement removes buffers.
+
+## 7 Drawn core
 
 The core (gvs_core) holds the 26 VM slices, their 26 unit tails and the 24 VGA units. It is drawn by
 layout/gvs_core.tcl from the PDK's Magic device generators, and every size is a variable at the top of
-the script. The layout is shown below (doc/gvs_core_layout.png, written by doc/gvs_core_layout.py).
+the script. The layout is shown below (drawn by doc/plots/gvs_core_layout.py from build/layout/gvs_core.gds
+with `make plots`).
 
-![gvs_core layout](gvs_core_layout.png)
+![gvs_core layout](plots/gvs_core_layout.png)
 
 The slices are placed in the order I Q Q I, each directly above its tail. The 26 tails sit in one row in
 the middle of three rows of tail devices, so the active row has a dummy row above and below it and
@@ -139,8 +254,8 @@ spread by group, with the a side on t1p and t2p and the b side on t1n and t2n. E
 Metal3, and the tail nets ti0 to ti12 and tq0 to tq12 are labelled so that the walk can probe them.
 
 The figures of the drawn core are listed below. They come from the `signoff run` of signoff/core.toml in
-CI (commit 806800c), except the wiring capacitance per net, which was summed from the merged extraction
-of the same run.
+CI (commit f36b0bd), except the wiring capacitance per net, which was summed from the merged
+extraction of the CI run of commit 806800c, whose layout is the same.
 
 | Figure                                   | Value                                   |
 |------------------------------------------|-----------------------------------------|
@@ -170,25 +285,89 @@ are listed below.
 | RMS gain error, gvs_core alone (dB)     | 0.070  | 0.069   | 0.070  | 0.071   |
 | nbias for 5.2 mA of VM tail current (V) | 0.365  | 0.436   | 0.403  | 0.324   |
 
-## 6 Simulation time
+## 8 Typical curves
 
-The transient benches run their states as single-thread ngspice runs, up to four at once, and print the
-wall and CPU time of every run (run_s lines in their command.log). The decoder carries 1050 transistors
-(200 kit cells), because only the 7 code bits are registered. The AC benches carry the decoder with its
-7 flops held as kit buffers (854 transistors) and step their codes with alter, so each deck is parsed
-once and keeps one mismatch draw for all its states.
+The curves below are drawn by doc/plots/plots.py (`make plots`) from the run folders of the CI run of
+commit f36b0bd, with gvs_core extracted, at tt. Each figure names that run.
 
-The CPU time per run below comes from the `signoff run` of `.ci/run` in a fresh clone on 2026-12-23
-(commit 806800c), with the core extracted. That CI run took 2640 s of wall time on 8 cores.
+S21 of the 16 phase states at gain code 7 is shown below, magnitude and phase against state 0.
 
-| Bench    | Runs a corner         | CPU time per run, tt / ss_cold / ss_hot / ff_cold (mean) | Longest run (wall) |
-|----------|-----------------------|-----------------------------------------------------------|--------------------|
-| walk     | 5 (4 chunks and hold) | 58 / 61 / 60 / 59 s                                       | 244 s              |
-| sideband | 16 states             | 99 / 101 / 101 / 100 s                                    | 344 s              |
-| p1db     | 16 states             | 78 s at tt alone (schematic core); 830 to 1023 s of wall time a corner in CI, 3 at once | - |
+![S21 of the 16 phase states](plots/s21_states.png)
 
-The wall time of a run is up to three times its CPU time, because the configurations and benches share
-the 8 cores.
+The 8 gain states at 2.2 GHz (state 0) are shown below against 20 log(n/24).
+
+![Gain states](plots/gain_states.png)
+
+The output spectrum of the worst state of the sideband bench, with the 20 MHz supply ripple, is shown
+below.
+
+![Sideband spectrum](plots/sideband_spectrum.png)
+
+The model's 200-draw spread of the RMS phase error is shown below against the transistors' 32 mismatch
+samples.
+
+![Model spread against transistor samples](plots/model_spread.png)
+
+## 9 Planted faults
+
+Each fault below is a patch that `signoff run` applies to a copy of the project, rebuilds and reruns
+against the row it must fail, at every corner that row is judged at. Each passed in the CI run of
+commit f36b0bd.
+
+| Fault                                                     | Part        | Row that fails      |
+|-----------------------------------------------------------|-------------|---------------------|
+| Q-arm resistor of the hybrid ten times too long           | circuit     | phase_rms           |
+| Gain-stage load R2 ten times too long                     | circuit     | vds_margin          |
+| A plus drain of the core drawn onto t1p's other side      | layout      | LVS (core)          |
+| One VGA group of the decoder one gain code late           | logic       | logic_failures      |
+
+The gain-stage fault moves the model's figures, as the table below shows for tt. The faulted figures
+come from `signoff sim` of the model and margins benches on a patched copy (2026-12-23, gvs_core
+extracted), the others from the CI run.
+
+| Figure                                   | Design   | With the fault |
+|------------------------------------------|----------|----------------|
+| Model, chain gain (dB)                   | 7.59     | 4.87           |
+| Model, unit gm (mS)                      | 0.586    | 0.0046         |
+| Model, chain Q/I gain deviation (deg)    | 0.22     | 1.19           |
+| Transistors, RMS phase error (deg)       | 0.72     | 4.67           |
+| Least Vds margin (mV), 50 min            | 76.2     | -143.6 (gain_pair_m2) |
+
+The fault is aimed at the margins row, because that bench takes about 20 s a corner.
+
+## 10 Simulation time
+
+The table below gives the wall time in minutes of each bench at each corner in the CI run of commit
+f36b0bd, from the times of its run folders. The configurations and benches share the 8 cores, so wall time is
+up to three times CPU time. The transient benches run their states as single-thread ngspice runs, up
+to four at once, and print the wall and CPU time of every run in their command.log.
+
+| Bench    | Kind                                  | tt   | ss_cold | ss_hot | ff_cold |
+|----------|---------------------------------------|------|---------|--------|---------|
+| sideband | 16 transient states, 4 at once        | 20.1 | 20.1    | 20.1   | 19.8    |
+| gain     | AC, 16 states by 8 gain codes         | 18.0 | 14.8    | 18.6   | 20.9    |
+| p1db     | 16 transient states, 3 at once        | 12.0 | 12.0    | 11.1   | 10.5    |
+| model    | block decks and 16 states; at tt also 8 seeded block runs | 7.8 | 1.9 | 1.9 | 1.9 |
+| walk     | 4 transient chunks and the held-load step, 4 at once | 5.0 | 5.8 | 5.4 | 4.7 |
+| sparam   | AC, 16 states at 2 gain codes, band and wide | 5.5 | 4.1 | 4.1 | 4.4 |
+| supply   | AC, 16 states with and without 0.5 ohm | 3.6 | 3.6     | 4.1    | 3.5     |
+| noise    | noise, 16 states                      | 2.8  | -       | -      | -       |
+| phase    | AC, 16 states; 32 mismatch samples at tt, 1.1 min each | 1.3 | 1.2 | 1.3 | 1.1 |
+| vmcomp   | VM transient at 10 and 100 mV         | 0.9  | 0.6     | 0.6    | 0.6     |
+| margins  | operating point                       | 0.2  | 0.2     | 0.4    | 0.3     |
+| flow     | OpenROAD flow and two timing corners  | 1.7  | -       | -      | -       |
+| logic    | Icarus, three runs                    | 0.2  | -       | -      | -       |
+| reset    | Icarus, two runs                      | 0.0  | -       | -      | -       |
+
+signoff/core.toml ran beside them and took under 2 minutes in all (DRC 15 s, LVS 12 s, extraction 11 s,
+the core's own phase bench 18 s). The three planted faults of signoff/gvs.toml took 150 s after the
+benches, and the whole run 2695 s.
+
+The decoder carries 1050 transistors (200 kit cells) in the transient benches, because only the 7 code
+bits are registered. The AC benches carry the decoder with its 7 flops held as kit buffers (854
+transistors) and step their codes with alter, so each deck is parsed once and keeps one mismatch draw for
+all its states. The p1db bench steps the input from -40 dBm through -26 to -18.8 dBm in one 22.7 ns
+transient per state, which brackets the compression point at every corner.
 
 The sideband bench uses a 30 ps maximum step, chosen by the comparison below of phase state 0 at
 ss_cold (schematic core, 2026-12-23) against a 5 ps reference. The walk and p1db keep 20 ps.
@@ -203,27 +382,62 @@ ss_cold (schematic core, 2026-12-23) against a 5 ps reference. The walk and p1db
 A 40 ps step misses the 0.3 dB allowed against the reference, so it is not used. The coarser steps read
 the sideband higher, which errs on the safe side.
 
-## 7 Changes from the published design
+## 11 Changes from the published design
 
-The published design (A Variable High Gain and High Dynamic Range CMOS Phase Shifter for Phased Array
-Antenna Applications, sections 5 and 6) sets the vector modulator's weights and the VGA's gain with
-analog voltages on tail transistors. GenVectorShifter changes it as listed below.
+GenVectorShifter starts from the phase shifter of A Variable High Gain and High Dynamic Range CMOS Phase
+Shifter for Phased Array Antenna Applications (sections 5 and 6). Its changes are given below in the
+order of that design's blocks, with the reason for each.
 
-- The four analog tail controls became a thermometer DAC of 13 unit tails per half, steered by sign and
-  dump switches, because analog tail voltages do not track at the slow corner and a shared pair's gm goes
-  as the square root of its current.
-- The VGA's tail-bias control became 24 units whose currents are steered after their pairs to the tank
-  or to vdd, so every pair always conducts and the modulator's tank sees the same load at every gain
-  code.
-- The hybrid uses 100 ohm and 729.5 fF per arm with a 3.6 nH series match, instead of 71.18 ohm and
-  1.02 pF, and its common node is returned to the balun bias through 10 kohm.
-- Every balun output is AC-coupled into the gain stage, and the output is a follower with a matched dummy
-  into an on-chip 50 ohm load.
-- Each balun runs from its own supply node behind about 150 ohm with 20 pF of MIM and about 146 pF of
-  MOS gate capacitance. The common-source output follows that node and the follower output does not, so
-  supply ripple on it enters the gain stage as a differential signal, which moves the gain at the
-  ripple's frequency (doc/failures, note on the supply sideband).
-- Each VGA unit has two always-off switches, copies of its on switches that go to the opposite output,
-  because the drawn wiring coupled each pair drain into its own output only, and units that were off
-  fed through and moved the phase across the gain codes (doc/failures, note on the phase drift with the
-  core extracted).
+### 11.1 Quadrature hybrid (section 5, Fig. 15)
+
+The published RC-CR hybrid uses 71.18 ohm and 1.02 pF per arm, with both arms matched to 100 ohm. Here
+each arm has 100 ohm and 729.5 fF of the PDK's rppd and MIM, and a 3.6 nH series inductor matches the
+hybrid and its balun loads to 50 ohm. The values put w R C at 1.010 at 2.2 GHz at tt, and they matter, because a 10 % error in w R C alone
+gives about 1.9 deg of RMS phase error with this weight table (a known answer of the behavioural
+model's tests). The
+common node returns to the balun bias through 10 kohm, so the hybrid also carries the balun gates' DC.
+
+### 11.2 Active baluns (section 5, Fig. 16)
+
+The common-source and follower balun is kept, but its outputs are AC-coupled into a differential gain
+stage that the published design does not have, because the VM's gates need a bias of their own and more
+drive than the balun gives. Each balun runs from its own supply node behind about 150 ohm with 20 pF of
+MIM and about 146 pF of MOS gate capacitance. The common-source output follows that node and the
+follower output does not, so without the filter supply ripple entered the gain stage as a differential
+signal and moved the gain at the ripple's frequency (doc/failures, note on the supply sideband).
+
+### 11.3 Vector modulator and its control (section 5, Figs. 13 and 14)
+
+The published modulator sets its I and Q weights with four analog tail voltages. Here each half is 13
+unit slices in segments of 5, 4, 3 and 1, each slice a unit pair on its own unit tail source, and plus,
+minus and dump switches set the signed weights 0, 5, 9, 12 and 13 by counting units. Analog tail
+voltages do not track over the corners, and a shared pair's gm goes as the square root of its current,
+so the weights would bend. Every unit conducts in every state, which keeps the supply current and the
+gain stages' load the same for all 128 code pairs. A decoder registers the codes on the rising edge of
+load and asserts the new lines before it releases the old ones, so no unit loses its current path during
+a change.
+
+### 11.4 VGA and output (section 5, Fig. 13)
+
+The published VGA varies the bias of its tail transistor. Here 24 units steer their currents after
+their pairs to the tank or to vdd, in groups of 3, 1, 1, 2, 3, 3, 5 and 6, so every pair always
+conducts and the modulator's tank sees the same load at every gain code. Each unit also has two
+always-off copies of its on switches that go to the opposite output, because the drawn wiring coupled
+each pair drain into its own output only (doc/failures, note on the phase drift with the core
+extracted). A PMOS across the VGA tank for each gain group conducts while the group is off, because
+each unit that turns on adds loss and capacitance to the tank and lifted the low gain codes above
+20 log(n/24) (doc/failures, note on the gain-step error at the ff_hot_wcs crossing). The output is a
+source follower with a matched dummy follower into an on-chip 50 ohm load, so the two signal currents
+cancel in vdd.
+
+### 11.5 Device sizes (section 5, Table 3)
+
+The published sizes are for a 0.18 um process and are not reused. Every size here is given beside its
+device in the xschem cells and in the script that draws gvs_core, with its reason.
+
+### 11.6 Results (section 6, Table 4)
+
+The published results are a single typical simulation in a commercial simulator, with an RMS phase
+error of 2 deg at 2.2 GHz, 14.2 dB of gain, a 20 dB gain range, -20 dBm input P1dB and 98.65 mW. The
+figures of section 3 come from ngspice at four corners and from 32 mismatch samples, with gvs_core
+extracted. They trade gain, gain range and compression for a supply power under 40 mW from 1.2 V.
