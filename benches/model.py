@@ -120,6 +120,14 @@ def all_dump():
     return {(half, segment): DUMP for half in HALVES for segment in SEGMENTS}
 
 
+FRONT_END = """XBALI  i bip bin nbias vdd 0 gvs_balun
+XBALQ  q bqp bqn nbias vdd 0 gvs_balun
+XACCI  bip bin gip gin vbg 0 gvs_acc
+XACCQ  bqp bqn gqp gqn vbg 0 gvs_acc
+XGAINI gip gin vip vin nbias vdd 0 gvs_gain
+XGAINQ gqp gqn vqp vqn nbias vdd 0 gvs_gain
+"""
+
 CORE_AND_LOADS = f"""* core with its tanks, couplers and output buffer, as in the top level
 XCORE  vip vin vqp vqn t1p t1n vgp vgn t2p t2n nbias
 {LINE_PORTS}
@@ -170,13 +178,7 @@ Cw_i    i     0 10f
 Cw_q    q     0 10f
 
 * loads: baluns, couplers and gain stages
-XBALI  i bip bin nbias vdd 0 gvs_balun
-XBALQ  q bqp bqn nbias vdd 0 gvs_balun
-XACCI  bip bin gip gin vbg 0 gvs_acc
-XACCQ  bqp bqn gqp gqn vbg 0 gvs_acc
-XGAINI gip gin vip vin nbias vdd 0 gvs_gain
-XGAINQ gqp gqn vqp vqn nbias vdd 0 gvs_gain
-
+{FRONT_END}
 .control
 {CONTROL_HEAD}
 {AC_BAND}
@@ -215,13 +217,7 @@ Vdrive_q q vb dc 0 ac 1
 Cw_i     i 0 10f
 Cw_q     q 0 10f
 
-XBALI  i bip bin nbias vdd 0 gvs_balun
-XBALQ  q bqp bqn nbias vdd 0 gvs_balun
-XACCI  bip bin gip gin vbg 0 gvs_acc
-XACCQ  bqp bqn gqp gqn vbg 0 gvs_acc
-XGAINI gip gin vip vin nbias vdd 0 gvs_gain
-XGAINQ gqp gqn vqp vqn nbias vdd 0 gvs_gain
-
+{FRONT_END}
 {CORE_AND_LOADS}
 {line_ties(all_dump(), MAX_GAIN)}
 
