@@ -75,7 +75,9 @@ called a block bench.
      - The decoder makes before it breaks. New lines assert on the rising edge of load, and the lines
        they replace release a kit-cell delay later (DR-11).
      - walk prints the lowest unit tail voltage and the tank common-mode peak during the 2 to 10 step and
-       the 0 to 8 step, and the lowest tail voltage is a row of the project's configuration (DR-14).
+       the 0 to 8 step, and the lowest tail voltage is a row of the project's configuration (DR-14). The
+       logic bench checks on every code change that each unit keeps a line high and, with timed
+       stand-ins of the kept delay cells, that a replaced line releases after the new one asserts.
    * - DR-6
      - serious
      - A two-switch VGA unit only steers its tail, so at code 0 most pairs carry no current, the VM tank
@@ -128,8 +130,9 @@ called a block bench.
        delayed by three kept sg13g2_dlygate4sd3_1 cells, so a replaced line releases that delay after
        the same rising edge, whatever load does next.
      - walk steps 0 to 8 with load held high for 50 ns and checks, 10 ns after the edge, that the output
-       lands on state 8 (row hold_landed). The mapping testbench in Icarus checks the overlap with
-       timed stand-ins of the kept cells.
+       lands on state 8 (row hold_landed). The logic bench (row logic_failures) checks the overlap on
+       every one of the 16,256 transitions with timed stand-ins of the kept cells, and its length on
+       transistors is left to the walk.
    * - DR-12
      - serious
      - The AC benches drove the control lines from their own table, so a reversed gain bus or swapped
@@ -144,7 +147,7 @@ called a block bench.
      - A smaller decoder (DR-16), AC benches that step their codes with alter instead of a fresh parse,
        and transient runs sized to the cores.
      - CI's wall time is recorded in the README, and each transient bench's CPU time per run in the
-       datasheet, section 6.
+       datasheet, section 10.
    * - DR-14
      - serious
      - A 5-unit line carries about 0.18 pF of switch gates. With an OR2_1 driver its edge takes 1.1 ns

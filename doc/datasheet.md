@@ -363,6 +363,16 @@ signoff/core.toml ran beside them and took under 2 minutes in all (DRC 15 s, LVS
 the core's own phase bench 18 s). The three planted faults of signoff/gvs.toml took 150 s after the
 benches, and the whole run 2695 s.
 
+The CPU time of each transient run, which the benches print beside its wall time, is given below from
+the same run (mean over the runs of a corner). The p1db bench prints only its total wall time.
+
+| Bench    | Runs a corner         | CPU time per run, tt / ss_cold / ss_hot / ff_cold | Longest run (wall) |
+|----------|-----------------------|---------------------------------------------------|--------------------|
+| walk     | 5 (4 chunks and hold) | 62 / 65 / 64 / 63 s                               | 265 s              |
+| sideband | 16 states             | 110 / 111 / 110 / 109 s                           | 369 s              |
+| model    | states, core, chain, hybrid | 77, 19, 2.6, 0.3 s at tt; 62 to 68, 15 to 16, 2.4, 0.2 s elsewhere | 198 s |
+| p1db     | 16 states, 3 at once  | not printed; 627 to 721 s of wall time a corner   | -                  |
+
 The decoder carries 1050 transistors (200 kit cells) in the transient benches, because only the 7 code
 bits are registered. The AC benches carry the decoder with its 7 flops held as kit buffers (854
 transistors) and step their codes with alter, so each deck is parsed once and keeps one mismatch draw for

@@ -18,5 +18,6 @@ The vmcomp bench carried the VM tank capacitor (cw = 12.9 um), VGA coupler (22 u
 design before the core was drawn, while gvs_top had moved to 3 um, 32 um and the extracted wiring. With
 the bench's loads made those of gvs_top, the CI run of commit 1907cba (2026-12-23, gvs_core extracted)
 reads 0.33 dB at tt, 0.36 dB at ss_cold, 0.31 dB at ss_hot and 0.38 dB at ff_cold, so the row still
-misses, by less. The trials above were made on the earlier bench and were not repeated.
+misses, by less. The trials above were made on the earlier bench and were not repeated. The vgacap
+bench carried the same tank capacitor and wire loads and was mended with it.
 
