@@ -35,7 +35,9 @@ SIGNOFF OPEN: the rows that failed (supply coupling and VM compression) are list
 with their attempts and best figures, together with the stretch rows, one design review check and the
 crossing corners' misses. Only SIGNOFF PASS is signed off. The run before it, of commit 1907cba (the
 same circuits with the p1db ladder to -14 dBm and the model's fault aimed at the lowest S21), took
-3630 s.
+3630 s. A later run of commit 151449e (the same circuits and benches; the commits between change
+documents, plots and the text of one deck generator) took 2693 s (44.9 minutes), passed and ended
+with the same verdicts.
 
 Figures at tt from that run are listed below. Extracted means the whole circuit with gvs_core
 extracted, and model the behavioural model fitted at the same corner.
