@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 
 import sys
-from pathlib import Path
 
 from gvs import tran as tr
 from gvs.post import sideband
@@ -15,8 +14,13 @@ RESET_RELEASE = 0.5e-9
 FIRST_LOAD    = 1.5e-9
 LOAD_HIGH     = 1e-9
 STROBE_PERIOD = 100e-9      # 10 MHz reload of the held code
-WINDOW_START  = 8e-9
+
+# The first load is a real change from the reset code, so the window opens
+# only once the carrier has settled after it (settle bench).
+LEAD_IN       = 18.5e-9
+WINDOW_START  = FIRST_LOAD + LEAD_IN
 STOP          = WINDOW_START + sideband.PERIOD + 0.1e-9
+SECOND_STOP   = WINDOW_START + 2 * sideband.PERIOD + 0.1e-9
 
 PHASE_STATES = 16
 GAIN_CODE    = 7
@@ -26,11 +30,11 @@ GAIN_CODE    = 7
 MAX_STEP = 30e-12
 
 
-def state_deck(phase, header, netlist):
+def state_deck(phase, header, netlist, stop=STOP):
     rises = [FIRST_LOAD + index * STROBE_PERIOD
-             for index in range(int((STOP - FIRST_LOAD) // STROBE_PERIOD) + 1)]
+             for index in range(int((stop - FIRST_LOAD) // STROBE_PERIOD) + 1)]
     sources = tr.input_sources(RESET_RELEASE, rises, LOAD_HIGH, [(0.0, phase, GAIN_CODE)])
-    return tr.transient_deck(f"sideband phase {phase}", header, netlist, sources, STOP,
+    return tr.transient_deck(f"sideband phase {phase}", header, netlist, sources, stop,
                              f"sideband{phase}.txt", ["time", "v(rf_out)"], ripple=RIPPLE,
                              max_step=MAX_STEP)
 
@@ -42,6 +46,7 @@ def main():
         raise RuntimeError(f"no subcircuit for {', '.join(missing)}; list them in the bench's cell")
     jobs = tr.parallel_jobs()
 
+    # 16 states, one window each
     decks = {f"sideband{phase}": state_deck(phase, header, netlist)
              for phase in range(PHASE_STATES)}
     times = tr.run_decks(decks, folder, jobs)
@@ -52,9 +57,20 @@ def main():
         dbc, side = sideband.state_sideband(folder / f"sideband{phase}.txt", WINDOW_START)
         values.append(dbc)
         print(f"state {phase} {dbc:.2f} {side:+d}")
-    for name, (wall, cpu) in times.items():
-        print(f"run_s {name} wall {wall:.1f} cpu {cpu:.1f}")
-    worst, _ = sideband.worst_state(values)
+    worst, worst_phase = sideband.worst_state(values)
+
+    # Worst state again, over two windows
+    name = f"sideband{worst_phase}_second"
+    deck = state_deck(worst_phase, header, netlist, SECOND_STOP)
+    deck = deck.replace(f"sideband{worst_phase}.txt", f"{name}.txt")
+    times.update(tr.run_decks({name: deck}, folder, 1))
+    first, second, change = sideband.window_change(folder / f"{name}.txt", WINDOW_START)
+    print(f"# state {worst_phase}: first window {first:.2f} dBc, second {second:.2f} dBc")
+
+    for run, (wall, cpu) in times.items():
+        print(f"run_s {run} wall {wall:.1f} cpu {cpu:.1f}")
+    print(f"cpu_s = {sum(cpu for _, cpu in times.values()):.1f}")
+    print(f"window_change_db = {abs(change):.4g}")
     print(f"sideband_dbc = {worst:.4g}")
 
 

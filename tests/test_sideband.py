@@ -76,6 +76,50 @@ def test_state_sideband_rejects_short_data(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Two successive windows
+# ----------------------------------------------------------------------------
+
+def write_stepped_tone(path, before, after, step_at, t_stop=215e-9):
+    """wrdata file of a 1 V carrier whose upper sideband changes amplitude at step_at."""
+    t = np.arange(0.0, t_stop, 15e-12)
+    upper = np.where(t < step_at, before, after)
+    v = (np.cos(2 * math.pi * CARRIER * t)
+         + upper * np.cos(2 * math.pi * (CARRIER + OFFSET) * t + 0.7))
+    rows = "\n".join(f" {when:.15e}  {value:.15e}" for when, value in zip(t, v))
+    path.write_text(" time                   v(rf_out)\n" + rows + "\n")
+    return path
+
+
+def test_window_change_known_answer(tmp_path):
+    path = write_stepped_tone(tmp_path / "rising.txt", 0.01, 0.02, step_at=110e-9)
+    first, second, change = sideband.window_change(path, 10e-9)
+    assert first == pytest.approx(-40.0, abs=0.05)
+    assert second == pytest.approx(20.0 * math.log10(0.02), abs=0.05)
+    assert change == pytest.approx(20.0 * math.log10(2.0), abs=0.05)
+
+
+def test_window_change_keeps_its_sign(tmp_path):
+    path = write_stepped_tone(tmp_path / "falling.txt", 0.02, 0.01, step_at=110e-9)
+    _, _, change = sideband.window_change(path, 10e-9)
+    assert change == pytest.approx(-20.0 * math.log10(2.0), abs=0.05)
+
+
+def test_window_change_of_a_steady_tone_is_small(tmp_path):
+    path = write_stepped_tone(tmp_path / "steady.txt", 0.01, 0.01, step_at=110e-9)
+    _, _, change = sideband.window_change(path, 10e-9)
+    assert abs(change) < 0.01
+
+
+def test_window_change_needs_two_windows(tmp_path):
+    path = write_stepped_tone(tmp_path / "short.txt", 0.01, 0.01, step_at=110e-9,
+                              t_stop=150e-9)
+    with pytest.raises(ValueError, match="outside"):
+        sideband.window_change(path, 10e-9)
+    with pytest.raises(ValueError, match="non-numeric"):
+        sideband.window_change(CASES / "sideband_garbled.txt", 0.0)
+
+
+# ----------------------------------------------------------------------------
 # Worst state
 # ----------------------------------------------------------------------------
 
@@ -104,6 +148,13 @@ def test_window_holds_one_strobe_period():
     assert sideband_run.STROBE_PERIOD == pytest.approx(sideband.PERIOD)
     assert sideband_run.FIRST_LOAD + sideband_run.LOAD_HIGH < start
     assert stop < sideband_run.STOP
+
+
+def test_second_window_deck_reloads_through_both_windows():
+    deck = sideband_run.state_deck(3, "/header.spice", "/cells.spice", sideband_run.SECOND_STOP)
+    load = [line for line in deck.splitlines() if line.startswith("Vload_drive")][0]
+    assert "2.015e-07 0 2.016e-07 {vdd}" in load
+    assert sideband_run.WINDOW_START + 2 * sideband.PERIOD < sideband_run.SECOND_STOP
 
 
 def test_state_deck_reloads_held_code():

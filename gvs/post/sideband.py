@@ -23,6 +23,17 @@ def state_sideband(path, t_start, node="v(rf_out)"):
     return dbc, SIDES[side]
 
 
+def window_change(path, t_start, node="v(rf_out)"):
+    """Sideband in dBc of two successive periods from t_start, and their difference.
+
+    Returns (first, second, change) with change = second - first in dB, so a
+    sideband still rising after the first window reads positive.
+    """
+    first, _ = state_sideband(path, t_start, node)
+    second, _ = state_sideband(path, t_start + PERIOD, node)
+    return first, second, second - first
+
+
 def worst_state(values):
     """Highest sideband in dBc over the states and its state index."""
     return gm.worst(values, "max")
