@@ -11,11 +11,10 @@ import time
 from pathlib import Path
 
 from gvs.post import p1db as measure
-from gvs.tran import ROOT
+from gvs.tran import ROOT, parallel_jobs
 
 TEMPLATE  = ROOT / "benches" / "p1db.sp"
 STATES    = range(16)
-PARALLEL  = 3
 MAX_STEP  = "20p"
 GAIN_CODE = 7
 
@@ -42,10 +41,35 @@ def circuit_lines():
     return result
 
 
-def deck(state, header, netlist, segments, corner):
+def code_lines(phase, gain):
+    """alter lines that set the held code pins, so the deck is parsed only once."""
+    lines = []
+    for name, value, width in (("ph", phase, 4), ("g", gain, 3)):
+        if not 0 <= value < 2 ** width:
+            raise ValueError(f"{name} code {value} does not fit in {width} bits")
+        for bit in reversed(range(width)):
+            lines.append(f"alter vbit_{name}{bit} dc = {(value >> bit) & 1}")
+    return lines
+
+
+def state_file(state):
+    return f"state_{state:02d}.txt"
+
+
+def deck(states, header, netlist, segments, corner):
+    """One run of several phase states in turn, each with its own operating point."""
     stop = measure.stop_time(segments) + 2e-12
+    control = []
+    for index, state in enumerate(states):
+        if index:
+            control.append("destroy all")
+        control += [*code_lines(state, GAIN_CODE),
+                    f"tran {MAX_STEP} {stop:.12g} 0 {MAX_STEP}",
+                    f"wrdata {state_file(state)} v(rf_out) v(source)"]
+    levels = " ".join(f"{segment.level_dbm:g}" for segment in segments)
     return "\n".join([
-        f"* p1db state {state} at {corner}",
+        f"* p1db states {' '.join(str(state) for state in states)} at {corner}, "
+        f"levels {levels} dBm",
         f".include {header}",
         f".include {netlist}",
         *circuit_lines(),
@@ -58,31 +82,77 @@ def deck(state, header, netlist, segments, corner):
         "set numdgt=15",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"alterparam ph={state}",
-        f"alterparam g={GAIN_CODE}",
-        "reset",
-        f"tran {MAX_STEP} {stop:.12g} 0 {MAX_STEP}",
-        "wrdata p1db_state.txt v(rf_out) v(source)",
+        *control,
         ".endc",
         ".end",
         "",
     ])
 
 
+def split(states, runs):
+    """states dealt into at most runs groups of nearly equal size."""
+    groups = [list(states[index::runs]) for index in range(runs)]
+    return [group for group in groups if group]
+
+
 def simulate(folder):
+    """Problems found in the log, wall seconds and CPU seconds of one run."""
+    began = time.monotonic()
     with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT, check=False)
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    wall = time.monotonic() - began
     text = (folder / "run.log").read_text(errors="replace")
     problems = [match.group(0).strip() for match in ERRORS.finditer(text)]
-    if done.returncode:
-        problems.append(f"ngspice exit code {done.returncode}")
-    return problems
+    code = os.waitstatus_to_exitcode(status)
+    if code:
+        problems.append(f"ngspice exit code {code}")
+    return problems, wall, usage.ru_utime + usage.ru_stime
 
 
 # ----------------------------------------------------------------------------
 # Run and measure
 # ----------------------------------------------------------------------------
+
+def run_pass(number, offsets, header, netlist, folder, corner, jobs):
+    """Simulate each state on the ladder moved by its offset, and measure it.
+
+    Returns the CPU seconds of the pass and the result of every state.
+    """
+    runs = []
+    for offset in sorted(set(offsets.values())):
+        segments = measure.moved_ladder(offset)
+        states = [state for state, moved in offsets.items() if moved == offset]
+        for group in split(states, jobs):
+            run_folder = folder / f"pass_{number}_run_{len(runs):02d}"
+            run_folder.mkdir(parents=True, exist_ok=True)
+            for stale in run_folder.glob("state_*.txt"):
+                stale.unlink()
+            (run_folder / "run.sp").write_text(deck(group, header, netlist, segments, corner))
+            runs.append((run_folder, group, segments))
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        outcomes = list(pool.map(simulate, [run[0] for run in runs]))
+
+    failed = []
+    for (run_folder, group, segments), (problems, wall, cpu) in zip(runs, outcomes):
+        levels = " ".join(f"{segment.level_dbm:g}" for segment in segments[1:])
+        print(f"run_s {run_folder.name} states {','.join(map(str, group))} levels {levels} "
+              f"wall {wall:.1f} cpu {cpu:.1f}")
+        if problems:
+            failed.append(f"{run_folder.name}: {'; '.join(problems[:3])} "
+                          f"(see {run_folder / 'run.log'})")
+    if failed:
+        sys.exit("p1db: simulation failed: " + " | ".join(failed))
+
+    results = {}
+    for run_folder, group, segments in runs:
+        for state in group:
+            result = measure.measure_state(run_folder / state_file(state), segments)
+            results[state] = result | {"segments": segments}
+    return sum(outcome[2] for outcome in outcomes), results
+
 
 def main():
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
@@ -94,39 +164,44 @@ def main():
     for path in (header, netlist, TEMPLATE):
         if not path.is_file():
             sys.exit(f"p1db: {path} not found")
+    try:
+        jobs = parallel_jobs()
+    except RuntimeError as error:
+        sys.exit(f"p1db: {error}")
 
-    # decks
-    segments = measure.ladder()
-    folders = {}
-    for state in STATES:
-        folders[state] = folder / f"state_{state:02d}"
-        folders[state].mkdir(parents=True, exist_ok=True)
-        (folders[state] / "run.sp").write_text(deck(state, header, netlist, segments, corner))
-
-    # single-thread runs, PARALLEL at once
-    began = time.monotonic()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        problems = dict(zip(STATES, pool.map(simulate, folders.values())))
-    elapsed = time.monotonic() - began
-    failed = {state: found for state, found in problems.items() if found}
-    if failed:
-        for state, found in failed.items():
-            print(f"state {state}: {'; '.join(found[:3])} (see {folders[state] / 'run.log'})")
-        sys.exit(f"p1db: {len(failed)} of {len(folders)} simulations failed")
-    print(f"{len(folders)} runs of {measure.stop_time(segments) * 1e9:.2f} ns took "
-          f"{elapsed:.0f} s wall, {PARALLEL} at once")
+    # standard ladder, then moved ladders for points outside it
+    offsets = {state: 0.0 for state in STATES}
+    final, total_cpu = {}, 0.0
+    for number in range(measure.EXTENSIONS + 1):
+        if not offsets:
+            break
+        try:
+            cpu, results = run_pass(number, offsets, header, netlist, folder, corner, jobs)
+            total_cpu += cpu
+            moved = {}
+            for state, result in results.items():
+                offset = measure.next_offset(offsets[state], result["bracket"])
+                if offset is None:
+                    final[state] = result
+                else:
+                    print(f"state {state}: 1 dB compression lies {result['bracket']} "
+                          f"the levels, moving them {offset - offsets[state]:+g} dB")
+                    moved[state] = offset
+        except ValueError as error:
+            sys.exit(f"p1db: {error}")
+        offsets = moved
+    print(f"cpu_s = {total_cpu:.1f}")
 
     # compression of every state
-    levels = " ".join(f"{segment.level_dbm:7.1f}" for segment in segments)
-    print(f"state  gain in dB at {levels} dBm        P1dB")
+    print("state  points  levels in dBm          gain in dB: reference and levels     P1dB")
     points = []
+    for state in STATES:
+        result = final[state]
+        levels = " ".join(f"{segment.level_dbm:6.1f}" for segment in result["segments"][1:])
+        gains = " ".join(f"{gain:7.3f}" for gain in result["gains"])
+        print(f"{state:5d}  {result['points']:6d}  {levels}    {gains}  {result['p1db']:8.2f}")
+        points.append(result["p1db"])
     try:
-        for state in STATES:
-            result = measure.measure_state(folders[state] / "p1db_state.txt", segments)
-            gains = " ".join(f"{gain:7.3f}" for gain in result["gains"])
-            verdict = "" if result["compressed"] else "  not compressed, better than this"
-            print(f"{state:5d}  {' ' * 15}{gains}  {result['p1db']:8.2f}{verdict}")
-            points.append(result["p1db"])
         worst, state = measure.worst_state(points)
     except ValueError as error:
         sys.exit(f"p1db: {error}")

@@ -1,6 +1,6 @@
-* p1db: input 1-dB compression at maximum gain, circuit of one phase state
+* p1db: input 1-dB compression at maximum gain, circuit of the phase states
 * ----------------------------------------------------------------------------
-* p1db.sp   compression bench circuit, one phase state a run
+* p1db.sp   compression bench circuit, codes set by alter
 * ----------------------------------------------------------------------------
 
 .include spice/gvs_top.spice
@@ -9,7 +9,13 @@
 
 * Trapezoidal integration, because gear's numerical damping at 20 ps steps
 * reads the small-signal gain 0.6 dB low and moves P1dB by about 2 dB.
-.options method=trap
+* trtol=70 lets every step be 20 ps, where the header's reltol of 1e-4 alone cuts
+* steps unevenly and read P1dB 0.4 to 0.5 dB above a 5 ps run at ss_cold. The
+* runs then match those at reltol=1e-3 and lie 0.11 dB above the 5 ps run, but
+* the operating point keeps reltol=1e-4, because with KLU at 1e-3 it fails for
+* state 11 at ss_hot. KLU gives the same result as the default solver in less
+* than half the time.
+.options method=trap klu trtol=70
 
 * supply and reference
 Vsupply vsupply 0 {vdd}

@@ -382,9 +382,9 @@ def p1db_dbm(pin_dbm, gain_db, small_signal_gain_db):
     """Input 1-dB compression point in dBm, as (level, found).
 
     The first fall of the gain to 1 dB below small_signal_gain_db is
-    interpolated linearly in dB between the two levels around it. Where the
-    gain never falls that far, (highest level, False) is returned, meaning
-    better than that level.
+    interpolated between the two levels around it, with the gain in dB taken
+    as linear in the input power in mW. Where the gain never falls that far,
+    (highest level, False) is returned, meaning better than that level.
     """
     levels = _real_vector("pin_dbm", pin_dbm, min_size=2)
     gains = _real_vector("gain_db", gain_db, min_size=2)
@@ -403,9 +403,13 @@ def p1db_dbm(pin_dbm, gain_db, small_signal_gain_db):
         raise ValueError(f"gain is already {small_signal - gains[0]:.3g} dB below the "
                          f"small-signal gain at the lowest level {levels[0]!r} dBm")
 
+    # Third-order compression in dB grows nearly in proportion to input power,
+    # so a line in dB against dBm would read the point low by up to 0.2 dB
+    # between levels 2.5 to 3 dB apart.
     low, high = index - 1, index
     fraction = (gains[low] - target) / (gains[low] - gains[high])
-    return float(levels[low] + fraction * (levels[high] - levels[low])), True
+    power_low, power_high = 10.0 ** (levels[low] / 10.0), 10.0 ** (levels[high] / 10.0)
+    return float(10.0 * math.log10(power_low + fraction * (power_high - power_low))), True
 
 
 # ----------------------------------------------------------------------------

@@ -392,19 +392,44 @@ def test_mu_bad_input():
 LEVELS = [-20.0, -18.0, -16.0, -14.0, -12.0, -10.0, -8.0, -6.0]
 
 
+def between(low_dbm, high_dbm, fraction):
+    """Level a fraction of the way from low to high on the input power in mW."""
+    low, high = 10 ** (low_dbm / 10), 10 ** (high_dbm / 10)
+    return 10 * math.log10(low + fraction * (high - low))
+
+
 @pytest.mark.parametrize("gains, expected", [
     # expansion to 10.3 dB, then 9.5 and 8.6 dB around the 9 dB target
-    ([10.0, 10.0, 10.2, 10.3, 10.1, 9.5, 8.6, 7.5], -10.0 + 2.0 * 0.5 / 0.9),
-    ([10.0, 9.6, 8.0, 7.0, 6.0, 5.0, 4.0, 3.0], -18.0 + 2.0 * 0.6 / 1.6),
-    ([10.0, 10.0, 10.0, 10.0, 10.0, 10.0, 9.4, 8.8], -8.0 + 2.0 * 0.4 / 0.6),
+    ([10.0, 10.0, 10.2, 10.3, 10.1, 9.5, 8.6, 7.5], between(-10.0, -8.0, 0.5 / 0.9)),
+    ([10.0, 9.6, 8.0, 7.0, 6.0, 5.0, 4.0, 3.0], between(-18.0, -16.0, 0.6 / 1.6)),
+    ([10.0, 10.0, 10.0, 10.0, 10.0, 10.0, 9.4, 8.8], between(-8.0, -6.0, 0.4 / 0.6)),
     ([10.0, 10.0, 10.0, 9.0, 8.0, 7.0, 6.0, 5.0], -14.0),
     # the first fall counts, not a later recovery
-    ([10.0, 9.8, 8.9, 9.5, 8.0, 7.0, 6.0, 5.0], -18.0 + 2.0 * 0.8 / 0.9),
+    ([10.0, 9.8, 8.9, 9.5, 8.0, 7.0, 6.0, 5.0], between(-18.0, -16.0, 0.8 / 0.9)),
 ])
 def test_p1db_interpolates(gains, expected):
     level, found = gm.p1db_dbm(LEVELS, gains, 10.0)
     assert found is True
     assert level == pytest.approx(expected, abs=1e-12)
+
+
+def test_p1db_halfway_on_power():
+    # halfway from 1 to 2 uW is 1.5 uW, not the -28.5 dBm halfway in dB
+    level, found = gm.p1db_dbm([-30.0, -30.0 + 10 * math.log10(2.0)], [10.0, 8.0], 10.0)
+    assert found is True
+    assert level == pytest.approx(10 * math.log10(1.5e-3), abs=1e-12)
+
+
+@pytest.mark.parametrize("spacing_db", [2.4, 3.0, 4.0])
+def test_p1db_third_order_known(spacing_db):
+    # gain of a1*(1 - k*P) with 1 dB down at -22 dBm, levels astride it
+    point = -22.0
+    k = (1 - 10 ** (-1 / 20)) / 10 ** (point / 10)
+    levels = [point - 0.4 * spacing_db - 2 * spacing_db + spacing_db * i for i in range(4)]
+    gains = [12.0 + 20 * math.log10(1 - k * 10 ** (level / 10)) for level in levels]
+    level, found = gm.p1db_dbm(levels, gains, 12.0)
+    assert found is True
+    assert level == pytest.approx(point, abs=0.07)
 
 
 def test_p1db_not_reached():

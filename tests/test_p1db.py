@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from benches import p1db as p1db_run
 from gvs.post import p1db
 
 CASES = Path(__file__).parent / "cases"
@@ -34,6 +35,12 @@ def staircase(segments, time, voltage_gains, phase=0.7):
         source[inside] = amplitude * np.sin(2 * math.pi * F * time[inside])
         output[inside] = gain * amplitude * np.sin(2 * math.pi * F * time[inside] + phase)
     return source, output
+
+
+def between(low_dbm, high_dbm, fraction):
+    """Level a fraction of the way from low to high on the input power in mW."""
+    low, high = 10 ** (low_dbm / 10), 10 ** (high_dbm / 10)
+    return 10 * math.log10(low + fraction * (high - low))
 
 
 def write_wrdata(path, time, output, source):
@@ -86,6 +93,18 @@ def test_stimulus_chain_ends_at_ground():
     assert all(later[0] == earlier[1] for earlier, later in zip(nodes, nodes[1:]))
 
 
+def test_moved_ladder_keeps_reference():
+    segments = p1db.moved_ladder(4.0)
+    assert [segment.level_dbm for segment in segments] == [-40.0, -20.0, -16.0]
+    assert [segment.first_cycle for segment in segments] == \
+        [segment.first_cycle for segment in p1db.ladder()]
+
+
+def test_moved_ladder_onto_reference_fails():
+    with pytest.raises(ValueError, match="reference"):
+        p1db.moved_ladder(-16.0)
+
+
 # ----------------------------------------------------------------------------
 # Gains and compression
 # ----------------------------------------------------------------------------
@@ -128,11 +147,12 @@ def test_level_gains_window_past_data_fails():
 def test_compression_point_known():
     segments = p1db.ladder((-40, -26, -23.6, -21.2, -18.8, -16.4, -14), (10, 9, 7, 7, 7, 7, 7), 2)
 
-    # 1 dB down lies a third of the way from -21.2 to -18.8 dBm
+    # 1 dB down lies a third of the way from -21.2 to -18.8 dBm on the power axis
     gains = [12.0, 11.9, 11.6, 11.2, 10.6, 9.9, 9.0]
     point, compressed = p1db.compression_point(segments, gains)
     assert compressed
-    assert point == pytest.approx(-21.2 + 2.4 / 3)
+    assert point == pytest.approx(between(-21.2, -18.8, 1 / 3), abs=1e-9)
+    assert point == pytest.approx(-20.245, abs=0.001)
 
 
 def test_compression_not_reached():
@@ -153,6 +173,52 @@ def test_worst_state_both_orders():
     assert p1db.worst_state([-18.0, -19.5]) == (-19.5, 1)
 
 
+def test_bracket_sides():
+    segments = p1db.ladder((-40, -24, -20), (9, 9, 9), 2)
+    assert p1db.bracket(segments, [12.0, 11.5, 10.9]) == "inside"
+    assert p1db.bracket(segments, [12.0, 11.0, 10.5]) == "below"
+    assert p1db.bracket(segments, [12.0, 11.5, 11.1]) == "above"
+
+    # exactly 1 dB down counts as reached
+    assert p1db.bracket(segments, [12.0, 11.5, 11.0]) == "inside"
+
+
+def test_bracket_wrong_count_fails():
+    segments = p1db.ladder((-40, -24, -20), (9, 9, 9), 2)
+    with pytest.raises(ValueError, match="2 gains for 3 segments"):
+        p1db.bracket(segments, [12.0, 11.5])
+
+
+def test_next_offset_moves_towards_point():
+    assert p1db.next_offset(0.0, "inside") is None
+    assert p1db.next_offset(0.0, "above") == 2.0
+    assert p1db.next_offset(0.0, "below") == -2.0
+    assert p1db.next_offset(2.0, "above") == 4.0
+    assert p1db.next_offset(-4.0, "below") == -6.0
+    assert p1db.next_offset(4.0, "inside") is None
+
+
+def test_next_offset_limit_fails():
+    with pytest.raises(ValueError, match="beyond the 3 moves"):
+        p1db.next_offset(6.0, "above")
+    with pytest.raises(ValueError, match="beyond the 3 moves"):
+        p1db.next_offset(-6.0, "below")
+
+
+def test_next_offset_turning_back_fails():
+    with pytest.raises(ValueError, match="other way"):
+        p1db.next_offset(2.0, "below")
+    with pytest.raises(ValueError, match="other way"):
+        p1db.next_offset(-2.0, "above")
+
+
+def test_next_offset_bad_inputs_fail():
+    with pytest.raises(ValueError, match="unknown bracket"):
+        p1db.next_offset(0.0, "outside")
+    with pytest.raises(ValueError, match="whole number"):
+        p1db.next_offset(1.0, "above")
+
+
 # ----------------------------------------------------------------------------
 # One state's file
 # ----------------------------------------------------------------------------
@@ -167,8 +233,19 @@ def test_measure_state_known(tmp_path):
     # 1 dB below 20 log10(4) lies between 20 log10(3.8) and 20 log10(2)
     reference, first, second = (20 * math.log10(value) for value in (4.0, 3.8, 2.0))
     fraction = (first - (reference - 1.0)) / (first - second)
-    assert result["compressed"]
-    assert result["p1db"] == pytest.approx(-26 + 6 * fraction, abs=0.01)
+    assert result["bracket"] == "inside"
+    assert result["p1db"] == pytest.approx(between(-26, -20, fraction), abs=0.01)
+    assert result["points"] == time.size
+
+
+def test_measure_state_above_gives_no_point(tmp_path):
+    segments = p1db.ladder((-40, -26, -20), (10, 9, 7), 2)
+    time = grid(p1db.stop_time(segments), 15e-12, 9, segments)
+    source, output = staircase(segments, time, [2.0, 1.95, 1.9])
+    write_wrdata(tmp_path / "state.txt", time, output, source)
+    result = p1db.measure_state(tmp_path / "state.txt", segments)
+    assert result["bracket"] == "above"
+    assert result["p1db"] is None
 
 
 def test_measure_state_unsettled_fails(tmp_path):
@@ -193,3 +270,40 @@ def test_measure_state_missing_file_fails(tmp_path):
 def test_measure_state_garbled_file_fails():
     with pytest.raises(ValueError, match="non-numeric"):
         p1db.measure_state(CASES / "p1db_garbled.txt", p1db.ladder())
+
+
+# ----------------------------------------------------------------------------
+# Decks of the bench
+# ----------------------------------------------------------------------------
+
+def test_code_lines_known():
+    lines = p1db_run.code_lines(5, 7)
+    assert lines == ["alter vbit_ph3 dc = 0", "alter vbit_ph2 dc = 1", "alter vbit_ph1 dc = 0",
+                     "alter vbit_ph0 dc = 1", "alter vbit_g2 dc = 1", "alter vbit_g1 dc = 1",
+                     "alter vbit_g0 dc = 1"]
+    assert p1db_run.code_lines(10, 2)[:4] == ["alter vbit_ph3 dc = 1", "alter vbit_ph2 dc = 0",
+                                              "alter vbit_ph1 dc = 1", "alter vbit_ph0 dc = 0"]
+
+
+def test_code_lines_out_of_range_fails():
+    with pytest.raises(ValueError, match="ph code 16"):
+        p1db_run.code_lines(16, 7)
+    with pytest.raises(ValueError, match="g code 8"):
+        p1db_run.code_lines(0, 8)
+
+
+def test_split_deals_every_state_once():
+    groups = p1db_run.split(list(range(16)), 4)
+    assert groups[0] == [0, 4, 8, 12]
+    assert sorted(state for group in groups for state in group) == list(range(16))
+    assert p1db_run.split([3, 9], 4) == [[3], [9]]
+
+
+def test_deck_runs_each_state_in_turn():
+    text = p1db_run.deck([2, 7], Path("header.spice"), Path("cells.spice"), p1db.ladder(), "tt")
+    control = text[text.index(".control"):]
+    assert control.count("tran 20p") == 2
+    assert control.count("destroy all") == 1
+    first, second = control.index("state_02.txt"), control.index("state_07.txt")
+    assert first < control.index("destroy all") < second
+    assert control.index("alter vbit_ph0 dc = 1", first) < second

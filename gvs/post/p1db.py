@@ -11,15 +11,19 @@ from gvs import measure as gm
 FREQUENCY_HZ  = 2.2e9
 PORT_OHMS     = 50.0
 REFERENCE_DBM = -40.0
-LEVELS_DBM    = (-26.0, -23.6, -21.2, -18.8)
+LEVELS_DBM    = (-24.0, -20.0)
+LEVEL_STEP_DB = 2.0
 WINDOW_CYCLES = 2
 
-# The reference settles from the operating point and -26 dBm follows a 5x step.
-SETTLE_CYCLES = (10, 9, 7, 7, 7)
+# The reference settles from the operating point. The slowest state (8) needs
+# 9 cycles after each step for its window to lie within 0.01 dB of the mean
+# gain over the last 10 of 18 cycles at ss_cold.
+SETTLE_CYCLES = (9, 9, 9)
 
 # Limits
 DRIFT_LIMIT_DB   = 0.05     # gain change between the cycles of one window
 SOURCE_TOLERANCE = 0.01     # source amplitude against its level, as a ratio
+EXTENSIONS       = 3        # ladder moves of LEVEL_STEP_DB each way
 
 
 # ----------------------------------------------------------------------------
@@ -64,6 +68,15 @@ def ladder(levels_dbm=(REFERENCE_DBM, *LEVELS_DBM), settle_cycles=SETTLE_CYCLES,
         segments.append(Segment(level, first, cycles + window_cycles, window_cycles))
         first += cycles + window_cycles
     return tuple(segments)
+
+
+def moved_ladder(offset_db):
+    """The standard ladder with its levels, not its reference, moved by offset_db."""
+    levels = [level + offset_db for level in LEVELS_DBM]
+    if levels[0] <= REFERENCE_DBM:
+        raise ValueError(f"levels moved by {offset_db} dB reach the reference at "
+                         f"{REFERENCE_DBM} dBm")
+    return ladder((REFERENCE_DBM, *levels))
 
 
 def stimulus(segments, freq=FREQUENCY_HZ, node="source"):
@@ -120,6 +133,19 @@ def level_gains(time, v_out, v_source, segments, freq=FREQUENCY_HZ):
     return gains, drifts
 
 
+def bracket(segments, gains_db):
+    """Where the gain first falls 1 dB: 'below', 'inside' or 'above' the levels."""
+    if len(gains_db) != len(segments):
+        raise ValueError(f"{len(gains_db)} gains for {len(segments)} segments")
+    target = gains_db[0] - 1.0
+    levels = gains_db[1:]
+    if levels[0] <= target:
+        return "below"
+    if all(gain > target for gain in levels):
+        return "above"
+    return "inside"
+
+
 def compression_point(segments, gains_db):
     """(input P1dB in dBm, whether the ladder reached it) from the gain of each segment."""
     if len(gains_db) != len(segments):
@@ -128,16 +154,44 @@ def compression_point(segments, gains_db):
     return gm.p1db_dbm(levels, gains_db[1:], gains_db[0])
 
 
+def next_offset(offset_db, where, step_db=LEVEL_STEP_DB, limit=EXTENSIONS):
+    """Offset of the next ladder for a state, or None once its point is inside.
+
+    The ladder moves one step towards the point and never turns back, so a
+    point that lies beyond limit steps, or that changes side, fails.
+    """
+    if where == "inside":
+        return None
+    if where not in ("below", "above"):
+        raise ValueError(f"unknown bracket {where!r}")
+    direction = 1.0 if where == "above" else -1.0
+    steps = round(offset_db / step_db)
+    if abs(offset_db - steps * step_db) > 1e-9:
+        raise ValueError(f"offset {offset_db} dB is not a whole number of {step_db} dB steps")
+    if steps * direction < 0:
+        raise ValueError(f"1 dB compression lies {where} the levels after the ladder moved "
+                         f"{offset_db:+g} dB the other way")
+    if abs(steps) >= limit:
+        raise ValueError(f"1 dB compression lies {where} the levels moved {offset_db:+g} dB, "
+                         f"beyond the {limit} moves allowed")
+    return offset_db + direction * step_db
+
+
 def measure_state(path, segments, freq=FREQUENCY_HZ):
-    """Gains, drifts and compression point of one state's wrdata file."""
+    """Gains, drifts, bracket and compression point of one state's wrdata file.
+
+    The point is None unless the bracket is 'inside'.
+    """
     data = gm.read_wrdata(path, ["time", "v(rf_out)", "v(source)"])
     gains, drifts = level_gains(data["time"], data["v(rf_out)"], data["v(source)"], segments, freq)
     worst_drift, index = gm.worst(drifts, key="max")
     if worst_drift > DRIFT_LIMIT_DB:
         raise ValueError(f"{path}: gain moves {worst_drift:.3f} dB within the window at "
                          f"{segments[index].level_dbm} dBm, so the level has not settled")
-    point, compressed = compression_point(segments, gains)
-    return {"gains": gains, "drifts": drifts, "p1db": point, "compressed": compressed}
+    where = bracket(segments, gains)
+    point = compression_point(segments, gains)[0] if where == "inside" else None
+    return {"gains": gains, "drifts": drifts, "bracket": where, "p1db": point,
+            "points": len(data["time"])}
 
 
 def worst_state(points):
