@@ -11,7 +11,7 @@
 * reads the small-signal gain 0.6 dB low and moves P1dB by about 2 dB.
 * trtol=70 lets every step be 20 ps, where the header's reltol of 1e-4 alone cuts
 * steps unevenly and read P1dB 0.4 to 0.5 dB above a 5 ps run at ss_cold. The
-* runs then match those at reltol=1e-3 and lie 0.11 dB above the 5 ps run, but
+* runs then match those at reltol=1e-3 and lie 0.1 dB above the 5 ps run, but
 * the operating point keeps reltol=1e-4, because with KLU at 1e-3 it fails for
 * state 11 at ss_hot. KLU gives the same result as the default solver in less
 * than half the time.

@@ -364,7 +364,7 @@ the core's own phase bench 18 s). The three planted faults of signoff/gvs.toml t
 benches, and the whole run 2695 s.
 
 The CPU time of each transient run, which the benches print beside its wall time, is given below from
-the same run (mean over the runs of a corner). The p1db bench prints only its total wall time.
+the same run (mean over the runs of a corner). The p1db bench of that run printed only its total wall time.
 
 | Bench    | Runs a corner         | CPU time per run, tt / ss_cold / ss_hot / ff_cold | Longest run (wall) |
 |----------|-----------------------|---------------------------------------------------|--------------------|
@@ -376,8 +376,34 @@ the same run (mean over the runs of a corner). The p1db bench prints only its to
 The decoder carries 1050 transistors (200 kit cells) in the transient benches, because only the 7 code
 bits are registered. The AC benches carry the decoder with its 7 flops held as kit buffers (854
 transistors) and step their codes with alter, so each deck is parsed once and keeps one mismatch draw for
-all its states. The p1db bench steps the input from -40 dBm through -26 to -18.8 dBm in one 22.7 ns
-transient per state, which brackets the compression point at every corner.
+all its states. The p1db bench of that run stepped the input from -40 dBm through -26 to -18.8 dBm in
+one 22.7 ns transient per state.
+
+The p1db bench now holds a -40 dBm reference and two levels, -24 and -20 dBm, for 9 settling cycles and
+a 2-cycle window each (15.0 ns). A state whose compression point lies outside the two levels is rerun
+with both moved 2 dB towards it, at most three times. Its runs set the codes with alter, carry several
+states each and print their CPU time, and the bench prints the total as cpu_s. Every step is held at
+20 ps (trtol=70 with the header's reltol of 1e-4), and P1dB is interpolated with the gain in dB taken as
+linear in the input power. The table below compares it at ss_cold (signoff sim, schematic core,
+2026-12-24, two runs at once) with the ladder of the CI run, both as it ran and with the new step
+control and interpolation, and with a settled run of the same four levels (12 settling cycles and a
+10-cycle window each). Those two runs were made at reltol=1e-3, which holds the steps at 20 ps and
+gave the same gains as trtol=70 to 0.0001 dB in state 0.
+
+| Run                                   | Cycles | CPU time | P1dB, worst state  | Against the settled run |
+|---------------------------------------|--------|----------|--------------------|-------------------------|
+| Ladder of commit 5178201, as it ran   | 50     | 1388 s   | -23.33 dBm (12)    | +0.18 to +0.43 dB       |
+| Same ladder, new step control         | 50     | 402 s    | -23.61 dBm (4, 12) | -0.07 to +0.19 dB       |
+| Settled ladder                        | 110    | 842 s    | -23.68 dBm (12)    | -                       |
+| Reference and two levels              | 33     | 298 s    | -23.66 dBm (12)    | -0.06 to +0.11 dB       |
+
+Against the same ladder with the new step control, the two levels read each state within -0.21 to
++0.12 dB. The larger differences (states 6 to 9) come from that ladder's 7 settling cycles, which
+leave the slower states 0.1 to 0.2 dB high against the settled run. At ss_hot six states lay above
+-20 dBm and were rerun 2 dB higher, so the bench took 388 s of CPU time and read -21.27 dBm. For states 0
+and 12 at ss_cold, P1dB at a 5 ps maximum step was -22.27 and -23.70 dBm on the CI run's ladder. At
+20 ps the bench of the CI run read 0.47 and 0.44 dB above that, and the new step control 0.11 and
+0.09 dB above.
 
 The sideband bench uses a 30 ps maximum step, chosen by the comparison below of phase state 0 at
 ss_cold (schematic core, 2026-12-23) against a 5 ps reference. The walk and p1db keep 20 ps.
