@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from gvs import flow
+from gvs.usage import cpu_seconds
 
 ROOT   = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "flow" / "run.sh"
@@ -46,6 +47,7 @@ def main(argv):
             print(f"{name} = {value}")
         else:
             print(f"{name} = {value:.4f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@
 import sys
 
 from gvs import logic
+from gvs.usage import cpu_seconds
 
 REPORTED = ("Loads", "Transitions", "Overlap", "FAIL")
 
@@ -47,6 +48,7 @@ def main():
         sys.exit(f"logic: {error}")
 
     print(OVERLAP_NOTE)
+    print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"failures = {failures}")
     print(f"vectors = {vectors}")
 

@@ -14,6 +14,7 @@ from gvs import measure as gm
 from gvs import model
 from gvs import tran as tr
 from gvs.post import phase
+from gvs.usage import cpu_seconds
 
 ROOT = tr.ROOT
 
@@ -441,6 +442,8 @@ def main():
         print(f"spread_mean_rms_phase_err_deg = {spread.mean():.4g}")
         print(f"spread_max_rms_phase_err_deg = {spread.max():.4g}")
         print(f"spread_sigma_rms_phase_err_deg = {spread.std():.4g}")
+
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

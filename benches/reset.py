@@ -5,6 +5,7 @@
 import sys
 
 from gvs import logic
+from gvs.usage import cpu_seconds
 
 
 # The kit's own models of the three instantiated cells are used, because the
@@ -33,6 +34,7 @@ def main():
     except logic.LogicError as error:
         sys.exit(f"reset: {error}")
 
+    print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"unknown_outputs = {unknown}")
 
 

@@ -7,6 +7,7 @@ import sys
 
 from gvs import tran as tr
 from gvs.post import sideband
+from gvs.usage import cpu_seconds
 
 # Timing
 RIPPLE        = 10e-3
@@ -69,7 +70,7 @@ def main():
 
     for run, (wall, cpu) in times.items():
         print(f"run_s {run} wall {wall:.1f} cpu {cpu:.1f}")
-    print(f"cpu_s = {sum(cpu for _, cpu in times.values()):.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"window_change_db = {abs(change):.4g}")
     print(f"sideband_dbc = {worst:.4g}")
 

@@ -10,6 +10,7 @@ from pathlib import Path
 from gvs import measure as gm
 from gvs import tran as tr
 from gvs.post import walk
+from gvs.usage import cpu_seconds
 
 # Timing
 RESET_RELEASE = 0.5e-9
@@ -183,6 +184,7 @@ def main():
     tail_min, _ = gm.worst([changes[role][0] for role in ("step", "hold")], "min")
     common_max, _ = gm.worst([changes[role][1] for role in ("step", "hold")], "max")
     ratio_min, _ = gm.worst([changes[role][4] for role in ("step", "hold")], "min")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"states_ok = {int(landed.sum())}")
     print(f"supply_mw = {largest:.4g}")
     print(f"step_tail_min_v = {tail_min:.4g}")

@@ -1,0 +1,14 @@
+# ----------------------------------------------------------------------------
+# usage.py   CPU time of a bench and its runs
+# ----------------------------------------------------------------------------
+
+import resource
+
+
+def cpu_seconds():
+    """User and system time of this process and of every child it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
