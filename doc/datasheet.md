@@ -384,7 +384,7 @@ a 2-cycle window each (15.0 ns). A state whose compression point lies outside th
 with both moved 2 dB towards it, at most three times. Its runs set the codes with alter, carry several
 states each and print their CPU time, and the bench prints the total as cpu_s. Every step is held at
 20 ps (trtol=70 with the header's reltol of 1e-4), and P1dB is interpolated with the gain in dB taken as
-linear in the input power. The table below compares it at ss_cold (signoff sim, schematic core,
+linear in the input power. The table below compares it at ss_cold (signoff sim, gvs_core extracted,
 2026-12-24, two runs at once) with the ladder of the CI run, both as it ran and with the new step
 control and interpolation, and with a settled run of the same four levels (12 settling cycles and a
 10-cycle window each). Those two runs were made at reltol=1e-3, which holds the steps at 20 ps and

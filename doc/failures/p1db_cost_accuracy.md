@@ -1,7 +1,7 @@
 # Cost and step control of the p1db bench
 
 The p1db bench took 60 to 90 core-minutes of the CI run of commit f36b0bd. A run of the bench of commit
-5178201, with CPU times added, at ss_cold (signoff sim, schematic core, 2026-12-24) took 1388 s of CPU
+5178201, with CPU times added, at ss_cold (signoff sim, gvs_core extracted, 2026-12-24) took 1388 s of CPU
 time for its 16 states, 61 to 172 s a state, and read ip1db_dbm = -23.33 dBm. Each state ran in an
 ngspice of its own and parsed its deck twice (alterparam and reset). Reruns of states 0 and 3 by hand
 spent 10 and 62 s in the default solver's matrix factorisation, which varies with the pivot order of
@@ -31,6 +31,6 @@ rerun with both levels moved 2 dB towards it, at most three times, and the bench
 Its decks set the codes with alter, run several states each, use KLU, and keep reltol=1e-4 with
 trtol=70, which holds every step at 20 ps and gives the same gains as reltol=1e-3 to 0.0001 dB in
 state 0 at ss_cold. P1dB is interpolated with the gain in dB taken as linear in the input power in mW.
-A run of the bench of commit 90de612 at ss_cold (signoff sim, schematic core, 2026-12-24) took 298 s
+A run of the bench of commit 90de612 at ss_cold (signoff sim, gvs_core extracted, 2026-12-24) took 298 s
 of CPU time in all and read -23.66 dBm. At ss_hot six states were rerun 2 dB higher, and the bench took
 388 s and read -21.27 dBm.

@@ -9,6 +9,6 @@ The transient decks (walk, sideband and p1db) now set trapezoidal integration in
 keep the 20 ps step. P1dB read with trapezoidal integration at 20 ps lies 0.12 dB below a 5 ps reference,
 which errs on the safe side.
 
-Later runs of the p1db bench on the circuit of commit 5178201 at ss_cold (schematic core) read P1dB
+Later runs of the p1db bench on the circuit of commit 5178201 at ss_cold (gvs_core extracted) read P1dB
 0.44 to 0.47 dB above a 5 ps run, because the kit header's reltol of 1e-4 cuts the 20 ps steps unevenly.
 The note on the cost and step control of the p1db bench gives the fix.
