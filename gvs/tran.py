@@ -149,7 +149,7 @@ def input_sources(reset_release, loads, load_high, code_changes):
 # ----------------------------------------------------------------------------
 
 def transient_deck(title, header, netlist, sources, stop, output, vectors, ripple=0.0,
-                    max_step=MAX_STEP):
+                    max_step=MAX_STEP, rf_emf=RF_EMF):
     """Deck of the whole circuit that writes vectors to output with wrdata."""
     includes = "\n".join(f".include {ROOT / relative}" for relative in INCLUDES[:-1])
     saves = " ".join(vectors[1:] if vectors[0] == "time" else vectors)
@@ -157,7 +157,7 @@ def transient_deck(title, header, netlist, sources, stop, output, vectors, rippl
 .include {header}
 .include {netlist}
 {includes}
-.param ripple={ripple:.6g} rf_emf={RF_EMF:.6g}
+.param ripple={ripple:.6g} rf_emf={rf_emf:.6g}
 .include {ROOT / INCLUDES[-1]}
 
 * codes, strobe and reset
@@ -182,6 +182,88 @@ wrdata {output} {saves}
 .end
 """
 
+
+# ----------------------------------------------------------------------------
+# Decks with the codes held
+# ----------------------------------------------------------------------------
+
+# The decoder with its flops held as buffers, and gvs_top's own code pins tied
+HELD_INCLUDES = ["spice/gvs_top.spice", "build/spice/gvs_decoder_held.spice",
+                 "benches/lib/code_pins.spice"]
+
+# code_pins.spice puts 1 nS from every node to ground for its operating points.
+# At ss_cold that moved vbv by 2.9 mV and S21 of state 0 at gain code 7 by
+# 0.22 dB, so a held deck that stands for a transient takes the shunts out
+# again: 1e30 ohm leaves them without effect.
+NO_SHUNT = ".options rshunt=1e30"
+
+
+def bench_ports(path=None):
+    """Supply, reference, RF ports and gvs_top of the transient bench, without its input buffers.
+
+    The source EMF also carries ac 1, so that an AC analysis reads v(rf_out)
+    per volt of EMF.
+    """
+    path = ROOT / INCLUDES[-1] if path is None else Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"{path}: no such file")
+    lines = []
+    sources = 0
+    devices = 0
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        name = fields[0].lower() if fields else ""
+        if not fields or name.startswith(("*", "xbuf_", "vdigital")):
+            continue
+        if name == "vsource":
+            line = re.sub(r"^(\s*\S+\s+\S+\s+\S+\s+)", r"\1dc 0 ac 1 ", line)
+            sources += 1
+        if name == "xdut":
+            devices += 1
+        lines.append(line)
+    if sources != 1 or devices != 1:
+        raise RuntimeError(f"{path}: expected one Vsource and one XDUT, found {sources} and {devices}")
+    return "\n".join(lines)
+
+
+def code_alters(phase, gain):
+    """Control lines that set the tied code pins of code_pins.spice."""
+    if not 0 <= phase < 16 or not 0 <= gain < 8:
+        raise ValueError(f"code ({phase}, {gain}) is out of range")
+    lines = []
+    for name, value, width in (("ph", phase, 4), ("g", gain, 3)):
+        for bit in reversed(range(width)):
+            lines.append(f"alter vbit_{name}{bit} dc = {(value >> bit) & 1}")
+    return lines
+
+
+def held_deck(title, header, netlist, control, rf_emf=RF_EMF):
+    """Deck of the whole circuit with its codes held as the AC benches hold them.
+
+    It has the supply, reference and ports of the transient bench, and runs the
+    control lines given.
+    """
+    includes = "\n".join(f".include {ROOT / relative}" for relative in HELD_INCLUDES)
+    body = "\n".join(control)
+    return f"""* {title}
+.include {header}
+.include {netlist}
+{includes}
+{NO_SHUNT}
+.param ripple=0 rf_emf={rf_emf:.6g}
+
+{bench_ports()}
+
+.control
+set noaskquit
+set num_threads=1
+set numdgt=15
+set wr_singlescale
+set wr_vecnames
+{body}
+.endc
+.end
+"""
 
 # ----------------------------------------------------------------------------
 # Runs
