@@ -177,3 +177,17 @@ called a block bench.
        comparison with a 5 ps reference allows it.
      - The synthesis log gives the cell count. The step comparison is recorded in the datasheet,
        section 10.
+   * - DR-19
+     - serious
+     - The first load after reset is a real change, 6.5 ns before the sideband window opens. vbv fell
+       by 0.4 mV and took about 250 ns to recover, and the carrier drifted 1.6 % in the window.
+     - A code change moves the DC level of the VM tank (2.4 mV from 13 to 17 units at ss_cold), and
+       the VGA coupler returned that charge into vbv, whose replica was a high-impedance source. The
+       VGA replica now runs at eight times its current (about 0.4 mA more), so the charge passes
+       through it, and the PMOS mirror that feeds the replicas takes its gate from the reference
+       diode, so the charge that the output sinks leave on nbias no longer reaches vb, vbg and vbv.
+       The tank's step itself stays, because only a dump path through the tank inside the drawn
+       core would remove it.
+     - settle loads (0, 7), (8, 7) and (5, 0) after reset, each for 150 ns, and prints the longest
+       time until the carrier stays within 1 deg and 0.1 dB of the final code's AC state (row
+       settle_time, at most 100 ns) and the lasting step of nbias, vbv and vbg, at every corner.

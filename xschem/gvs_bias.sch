@@ -34,10 +34,11 @@ T {9.6 pF, one of eight} 670 -210 0 0 0.2 0.2 {}
 T {PMOS mirror} 0 40 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1 l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=p9 sig_type=std_logic lab=pg}
-C {lab_pin.sym} -20 200 2 0 {name=p10 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} -20 200 2 0 {name=p10 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 230 0 1 {name=p11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=p12 sig_type=std_logic lab=vss}
 T {50 uA from the mirror} 70 190 0 0 0.2 0.2 {}
+T {gate on the reference diode, not on nbias: a code change leaves charge on nbias for its 2 us, and the replicas took it up about four times} 70 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M2 l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=p13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 2 0 {name=p14 sig_type=std_logic lab=pg}
@@ -56,12 +57,12 @@ C {lab_pin.sym} 780 0 2 0 {name=p22 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 820 30 0 1 {name=p23 sig_type=std_logic lab=vbg}
 C {lab_pin.sym} 820 0 0 1 {name=p24 sig_type=std_logic lab=vdd}
 T {feeds the gain-stage replica} 870 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M5 l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M5 l=0.5u w=320u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=p25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 0 2 0 {name=p26 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1220 30 0 1 {name=p27 sig_type=std_logic lab=vbv}
 C {lab_pin.sym} 1220 0 0 1 {name=p28 sig_type=std_logic lab=vdd}
-T {feeds the VGA replica} 1270 -10 0 0 0.2 0.2 {}
+T {feeds the VGA replica, eight times M4, so that vbv is stiff against the charge that the VGA coupler returns on a code change} 1270 -10 0 0 0.2 0.2 {}
 T {replicas} 400 240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M6 l=0.13u w=0.72u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=p29 sig_type=std_logic lab=vb}
@@ -87,16 +88,16 @@ C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=C2 model=cap_cmim w=57e-6 l=57e-6 m
 C {lab_pin.sym} 800 870 0 1 {name=p41 sig_type=std_logic lab=vbg}
 C {lab_pin.sym} 800 930 0 1 {name=p42 sig_type=std_logic lab=vss}
 T {5 pF} 870 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M8 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M8 l=0.13u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=p43 sig_type=std_logic lab=vbv}
 C {lab_pin.sym} 1180 400 2 0 {name=p44 sig_type=std_logic lab=vbv}
 C {lab_pin.sym} 1220 430 0 1 {name=p45 sig_type=std_logic lab=sv}
 C {lab_pin.sym} 1220 400 0 1 {name=p46 sig_type=std_logic lab=vss}
-T {6 um, with R2 sets the VGA input common mode and so splits the VGA headroom between pair and tail} 1270 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 650 0 0 {name=R2 w=1e-6 l=16.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {eight 6 um fingers at the current density of one, with R2 sets the VGA input common mode and so splits the VGA headroom between pair and tail} 1270 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 650 0 0 {name=R2 w=8e-6 l=16.23e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 620 0 1 {name=p47 sig_type=std_logic lab=sv}
 C {lab_pin.sym} 1200 680 0 1 {name=p48 sig_type=std_logic lab=vss}
-T {4.3 kohm, sets the VGA tail: pair and tail keep 54 mV over Vdsat at ss_hot and with slow transistors and fast passives} 1270 640 0 0 0.2 0.2 {}
+T {about 540 ohm, an eighth of the 1 um by 16.4 um resistor that set the VGA tail (pair and tail kept 54 mV over Vdsat at ss_hot and with slow transistors and fast passives); 16.23 um holds vbv within 0.01 mV of that replica at every corner (gvs_bias alone, schematic)} 1270 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 900 0 0 {name=C3 model=cap_cmim w=57e-6 l=57e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 870 0 1 {name=p49 sig_type=std_logic lab=vbv}
 C {lab_pin.sym} 1200 930 0 1 {name=p50 sig_type=std_logic lab=vss}
