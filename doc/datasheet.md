@@ -144,6 +144,53 @@ the changed units, and where the held-load step lands 10 ns after the edge.
 | Lowest tail voltage (V, 0.15 min)        | 0.361       | 0.202       | 0.225       | 0.508       |
 | Held-load step against state 8           | -0.1 deg, 0.02 dB | 2.2 deg, 0.30 dB | 1.2 deg, 0.41 dB | 0.4 deg, -0.12 dB |
 
+The settle bench loads (0, 7), (8, 7) and (5, 0) after reset, each held for 150 ns, with the decoder as
+transistors. The carrier is read over windows of 11 carrier periods (5 ns) that follow each other every
+period, each resampled onto a uniform grid by a cubic spline before its single-bin DFT. A step settles
+at the end of the last window that lies more than 1 deg or 0.1 dB from the final code's steady state,
+which comes from an AC run of the same circuit, supply and ports with the codes held on gvs_top's pins.
+The lasting step of a bias node is its 5 ns mean furthest from its operating point in the final code,
+from 10 ns after the edge to the end of the hold.
+
+The transient is integrated with the trapezoidal rule at a fixed 30 ps step. At a fixed step h it
+reaches at 2.2 GHz the steady state that the circuit has at tan(pi f h)/(pi h), 2.2321 GHz, so the AC
+reference is read there. Read against 2.2 GHz the reference would be 0.70 dB and 10.9 deg away at
+ss_cold. The input is -50 dBm, because at -30 dBm the held code (0, 7) at ss_cold read 0.175 dB below
+AC, against 0.002 dB at -50 dBm and 0.0002 dB at -70 dBm (20 ps step). The held deck takes out the 1 nS node shunts that the AC benches use for their operating points, which
+moved S21 by 0.22 dB (doc/failures, note on the operating point of the held-code decks). Every run
+checks the method on the held code (5, 0) started from its operating point, at -50 and -60 dBm, and
+stops if either drive reads more than 0.01 dB or 0.1 deg from AC or the two differ by more than
+0.005 dB or 0.05 deg.
+
+The figures below come from single runs of the settle bench (signoff sim, gvs_core extracted, the
+other blocks from their schematics), with the VGA replica at eight times its earlier current and the
+replicas' mirror fed from the reference diode (DR-19).
+
+| Figure                                   | tt       | ss_cold  | ss_hot   | ff_cold  |
+|------------------------------------------|----------|----------|----------|----------|
+| Settling, reset to (0, 7) (ns)           | 9.55     | 11.82    | 10.91    | 10.45    |
+| Settling, (0, 7) to (8, 7) (ns)          | 28.18    | 32.73    | 26.36    | 26.82    |
+| Settling, (8, 7) to (5, 0) (ns)          | 15.45    | 49.09    | 25.45    | 22.27    |
+| Lasting step of nbias (mV)               | -0.034   | -0.028   | -0.028   | -0.040   |
+| Lasting step of vbv (mV)                 | -0.117   | -0.100   | -0.103   | -0.127   |
+| Lasting step of vbg (mV)                 | 0.008    | 0.008    | -0.008   | -0.013   |
+| Held code against AC at -50 dBm (dB)     | -0.0014  | -0.0024  | -0.0017  | -0.0020  |
+| Held code against AC at -50 dBm (deg)    | 0.004    | -0.002   | 0.000    | -0.001   |
+| CPU time (s)                             | 474      | 473      | 491      | 442      |
+
+With the earlier bias cell the same bench at ss_cold read vbv at -0.472 mV and the same settling times
+(40 ps step, before the step comparison below), and with the replica alone changed ff_cold still read
+vbv at -0.304 mV (doc/failures, note on the bias steps after a code change). The bias cell of DR-19
+draws about 0.4 mA more, and the walk at tt then read 35.21 mW of supply power (single run, gvs_core
+extracted).
+
+At ss_cold the longest settling is that of the change to gain code 0, where the carrier is 18 dB
+smaller. The code change rings a common-mode resonance of the VM tank at 2.47 GHz, whose Q at ss_cold
+is about 100 in (5, 0) and 50 in (0, 7) (AC sweep of the held deck), and leaves 0.32 mV rms at rf_out
+5 to 25 ns after the edge with no input. Its leakage into the carrier's window does not scale with the
+drive, so at the bench's -50 dBm it takes about ten times the share of the carrier that it takes at
+-30 dBm.
+
 ## 5 Behavioural model
 
 The behavioural model (gvs/model.py) gives S21 of any code pair from block figures, so that the records
@@ -391,6 +438,23 @@ ss_cold (schematic core, 2026-12-23) against a 5 ps reference. The walk and p1db
 
 A 40 ps step misses the 0.3 dB allowed against the reference, so it is not used. The coarser steps read
 the sideband higher, which errs on the safe side.
+
+The settle bench runs one transient of 451.5 ns and one held-code deck (three operating points and AC
+runs, and two 15 ns transients) side by side. Its step was chosen by the comparison below, a shorter
+deck of the (8, 7) to (5, 0) change at ss_cold (load to (8, 7) at 1.5 ns, (5, 0) at 31.5 ns, 80 ns
+after it, with the VGA replica already at eight times its current and the mirror still on nbias),
+each against AC at its own warped frequency (gvs_core extracted).
+
+| Maximum step | Settling of (5, 0) | vbv lasting step | CPU time of the run |
+|--------------|--------------------|------------------|---------------------|
+| 5 ps         | 50.00 ns           | -0.092 mV        | 391 s               |
+| 10 ps        | 50.45 ns           | -0.094 mV        | 219 s               |
+| 20 ps        | 50.91 ns           | -0.113 mV        | -                   |
+| 30 ps        | 49.09 ns           | -0.126 mV        | 96 s                |
+| 40 ps        | 37.27 ns           | -0.128 mV        | -                   |
+
+A 40 ps step misreads the ringing of the tank's common mode and reads 13 ns short, so 30 ps is used.
+The whole bench took 424 to 473 s of CPU time at ss_cold with it, and 550 s with a 20 ps step.
 
 ## 11 Changes from the published design
 

@@ -15,3 +15,9 @@ The settle bench's held deck sets rshunt=1e30 after including code_pins.spice, w
 without effect. Its operating points then converged by gmin stepping at tt, ss_cold, ss_hot and
 ff_cold for the codes (0, 0), (0, 7), (8, 7) and (5, 0) (one-off operating-point decks of the whole
 circuit, gvs_core extracted).
+
+The margins bench holds its codes the same way. At ss_hot its least margin (the VGA pair) read
+53.62 mV with the shunts and 50.66 mV without them, with the bias cell as it was before DR-19, and
+51.38 mV and 50.50 mV with the bias cell of DR-19 (margins runs of the whole circuit, gvs_core from its
+schematic). The shunts pulled nbias 0.67 mV below the reference diode through its 20 kohm, and the
+replicas' mirror, which took its gate from nbias until DR-19, passed that on.
