@@ -17,7 +17,8 @@ LOAD_HIGH     = 1e-9
 STROBE_PERIOD = 100e-9      # 10 MHz reload of the held code
 
 # The first load is a real change from the reset code, so the window opens
-# only once the carrier has settled after it (settle bench).
+# only once the carrier has settled after it, which took under 10 ns at
+# ss_cold in the settle bench.
 LEAD_IN       = 18.5e-9
 WINDOW_START  = FIRST_LOAD + LEAD_IN
 STOP          = WINDOW_START + sideband.PERIOD + 0.1e-9
@@ -26,9 +27,13 @@ SECOND_STOP   = WINDOW_START + 2 * sideband.PERIOD + 0.1e-9
 PHASE_STATES = 16
 GAIN_CODE    = 7
 
-# State 0 at ss_cold read -35.81 dBc with a 5 ps step, -35.66 at 20 ps, -35.57
-# at 30 ps and -35.45 at 40 ps, so 30 ps keeps within 0.3 dB of the reference.
-MAX_STEP = 30e-12
+# A coarser step reads the sideband higher. With the tank's common mode damped
+# (one-off runs, gvs_core extracted, window at 20 ns), state 6 at ss_cold read
+# -40.28 dBc at 5 ps, -39.92 at 30 ps and -39.62 at 40 ps, state 0 at ss_cold
+# -40.99 and -40.92 at 5 and 40 ps, and state 6 at ff_cold -42.67 and -41.82.
+# 40 ps errs on the safe side by 0.07 to 0.85 dB for three quarters of the CPU
+# time of 30 ps.
+MAX_STEP = 40e-12
 
 
 def state_deck(phase, header, netlist, stop=STOP):

@@ -25,7 +25,12 @@ C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C1 model=cap_cmim w=\{cw\} l=\{cw\} m
 C {lab_pin.sym} 0 170 0 1 {name=p5 sig_type=std_logic lab=p}
 C {lab_pin.sym} 0 230 0 1 {name=p6 sig_type=std_logic lab=n}
 T {differential tuning, parasitics take the rest} 70 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=R1 w=2e-6 l=\{rl\} model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=R1 w=2e-6 l=\{rl/2-0.127e-6\} model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 170 0 1 {name=p7 sig_type=std_logic lab=p}
-C {lab_pin.sym} 300 230 0 1 {name=p8 sig_type=std_logic lab=n}
-T {de-Q to a loaded Q near 3} 370 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 230 0 1 {name=p8 sig_type=std_logic lab=vdd}
+T {de-Q to a loaded Q near 3, split about vdd so that it damps the common mode too} 370 190 0 0 0.2 0.2 {}
+T {(the inductors alone left it near 2.47 GHz with a Q near 70, which a code change set ringing)} 370 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=R2 w=2e-6 l=\{rl/2-0.127e-6\} model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 170 0 1 {name=p9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 600 230 0 1 {name=p10 sig_type=std_logic lab=n}
+T {matched to R1, each half rl/2 less one 36 ohm end, so p to n stays at one rl} 670 190 0 0 0.2 0.2 {}
