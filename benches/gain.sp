@@ -49,5 +49,8 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     destroy all
   end
 end
+
+* run time
+shell python3 $ROOT/gvs/cpu.py
 .endc
 .end

@@ -54,5 +54,8 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   echo "noise_state $k $&onoise_spectrum $&onoise_rsource"
   destroy all
 end
+
+* run time
+shell python3 $ROOT/gvs/cpu.py
 .endc
 .end

@@ -57,5 +57,8 @@ foreach rs 0.5
     destroy all
   end
 end
+
+* run time
+shell python3 $ROOT/gvs/cpu.py
 .endc
 .end

@@ -46,5 +46,8 @@ foreach code 7 0
     destroy all
   end
 end
+
+* run time
+shell python3 $ROOT/gvs/cpu.py
 .endc
 .end

@@ -43,5 +43,8 @@ foreach rs 0.5 1e-6
     destroy all
   end
 end
+
+* run time
+shell python3 $ROOT/gvs/cpu.py
 .endc
 .end

@@ -77,5 +77,8 @@ let delta = 100*abs($cin_7 - $cin_0)*1e-15*(2*pi*2.2e9)^2*5e-9
 echo "vga_cin_code0_ff = $cin_0"
 echo "vga_cin_code7_ff = $cin_7"
 echo "vga_cin_delta_pct = $&delta"
+
+* run time
+shell python3 $ROOT/gvs/cpu.py
 .endc
 .end

@@ -79,5 +79,8 @@ foreach level 0.01 0.1
   wrdata vmcomp_{$level}.txt drive output
   destroy all
 end
+
+* run time
+shell python3 $ROOT/gvs/cpu.py
 .endc
 .end
