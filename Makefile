@@ -14,8 +14,8 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/gvs_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout extracted run test crossings
-all: build/python.stamp netlists decoder layout extracted
+.PHONY: all netlists nodesets layout extracted run test crossings
+all: build/python.stamp netlists decoder nodesets layout extracted
 
 # Python packages that the benches, posts and tests import
 PYTHON_PACKAGES := numpy scipy pytest matplotlib
@@ -42,6 +42,17 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	awk '/^\.subckt $* /{keep=1} keep && !/^\*\./{print} /^\.ends/{keep=0}' $(@D)/sheet_$*.spice >$@
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subckt for $*"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "missing symbol in $*"; rm -f $@; exit 1; }
+
+# Nodesets of every net below the benches' XDUT, with gvs_core as extracted,
+# which the AC benches set from one operating point to start the next ones
+NODESET_SOURCES := spice/gvs_top.spice build/spice/gvs_decoder_held.spice $(NETLISTS) \
+                   spice/ind_q10.spice $(DECODER_SPICE) build/extracted/gvs_core_merged.spice
+
+nodesets: build/spice/gvs_top_nodesets.spice
+
+build/spice/gvs_top_nodesets.spice: $(NODESET_SOURCES) gvs/nodesets.py
+	$(PYTHON) -m gvs.nodesets $(NODESET_SOURCES) --top gvs_top --instance xdut \
+	  --devices sg13_lv_nmos,sg13_lv_pmos,rppd,cap_cmim --output $@
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -128,7 +139,8 @@ crossings: $(CROSSING_RUNS)
 	  grep -h '^row ' $$log | sed 's/^/    /'; \
 	done; exit $$status
 
-CROSSING_INPUTS  := $(NETLISTS) build/spice/gvs_decoder_held.spice $(CROSSING_CONFIG) \
+CROSSING_INPUTS  := $(NETLISTS) build/spice/gvs_decoder_held.spice build/spice/gvs_top_nodesets.spice \
+                    $(CROSSING_CONFIG) \
                     signoff/gvs.toml $(wildcard spice/*.spice benches/*.sp benches/lib/*.spice \
                     gvs/*.py gvs/post/*.py benches/*.py)
 

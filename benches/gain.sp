@@ -6,6 +6,7 @@
 .include spice/gvs_top.spice
 .include build/spice/gvs_decoder_held.spice
 .include benches/lib/code_pins.spice
+.include build/spice/gvs_top_nodesets.spice
 .param rsupply=0.5
 
 * supply, reference and ports
@@ -23,25 +24,49 @@ XDUT rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n ibias vdd 0 0 gvs_top
 set noaskquit
 set num_threads=1
 
-* 16 phase states, 8 gain codes each
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let code_now = $k
-  let bit_3 = floor(code_now/8)
-  let bit_2 = floor(code_now/4) - 2*floor(code_now/8)
-  let bit_1 = floor(code_now/2) - 2*floor(code_now/4)
-  let bit_0 = code_now - 2*floor(code_now/2)
-  alter vbit_ph3 dc = bit_3
-  alter vbit_ph2 dc = bit_2
-  alter vbit_ph1 dc = bit_1
-  alter vbit_ph0 dc = bit_0
-  foreach code 0 1 2 3 4 5 6 7
+* 8 gain codes, 16 phase states each
+foreach code 7 6 5 4 3 2 1 0
+  let code_now = $code
+  let gain_2 = floor(code_now/4)
+  let gain_1 = floor(code_now/2) - 2*floor(code_now/4)
+  let gain_0 = code_now - 2*floor(code_now/2)
+  alter vbit_g2 dc = gain_2
+  alter vbit_g1 dc = gain_1
+  alter vbit_g0 dc = gain_0
+  alter vbit_ph3 dc = 0
+  alter vbit_ph2 dc = 0
+  alter vbit_ph1 dc = 0
+  alter vbit_ph0 dc = 0
+
+  * nodesets from state 0 at this gain code, for a warm start of its 16 states
+  op
+  let warm_index = 0
+  foreach warm_node $warm_nodes
+    let warm_index = warm_index + 1
+    let warm_volts = v($warm_node)
+    alterparam ws_$&warm_index = $&warm_volts
+  end
+  reset
+  option noopiter=0
+  option nodedamping itl1=400
+
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let code_now = $code
-    let bit_2 = floor(code_now/4)
+    let gain_2 = floor(code_now/4)
+    let gain_1 = floor(code_now/2) - 2*floor(code_now/4)
+    let gain_0 = code_now - 2*floor(code_now/2)
+    let code_now = $k
+    let bit_3 = floor(code_now/8)
+    let bit_2 = floor(code_now/4) - 2*floor(code_now/8)
     let bit_1 = floor(code_now/2) - 2*floor(code_now/4)
     let bit_0 = code_now - 2*floor(code_now/2)
-    alter vbit_g2 dc = bit_2
-    alter vbit_g1 dc = bit_1
-    alter vbit_g0 dc = bit_0
+    alter vbit_g2 dc = gain_2
+    alter vbit_g1 dc = gain_1
+    alter vbit_g0 dc = gain_0
+    alter vbit_ph3 dc = bit_3
+    alter vbit_ph2 dc = bit_2
+    alter vbit_ph1 dc = bit_1
+    alter vbit_ph0 dc = bit_0
     ac lin 1 2.2g 2.2g
     let s21_re = real(2*v(rf_out))
     let s21_im = imag(2*v(rf_out))

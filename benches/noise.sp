@@ -6,6 +6,7 @@
 .include spice/gvs_top.spice
 .include build/spice/gvs_decoder_held.spice
 .include benches/lib/code_pins.spice
+.include build/spice/gvs_top_nodesets.spice
 
 * supply, reference and ports
 Vsupply vsupply 0 {vdd}
@@ -28,6 +29,20 @@ Rcheck  check 0 100 noisy=0
 .control
 set noaskquit
 set num_threads=1
+
+* operating point at the starting codes
+op
+
+* nodesets from this operating point, for a warm start of every later one
+let warm_index = 0
+foreach warm_node $warm_nodes
+  let warm_index = warm_index + 1
+  let warm_volts = v($warm_node)
+  alterparam ws_$&warm_index = $&warm_volts
+end
+reset
+option noopiter=0
+option nodedamping itl1=400
 
 * rppd check
 ac lin 1 2.2g 2.2g

@@ -6,6 +6,7 @@
 .include spice/gvs_top.spice
 .include build/spice/gvs_decoder_held.spice
 .include benches/lib/code_pins.spice
+.include build/spice/gvs_top_nodesets.spice
 .param rsupply=0.5
 
 * supply, reference and ports
@@ -37,6 +38,17 @@ echo "gate_offset_gain_i_mv = $&gate_offset_gain_i_mv"
 echo "gate_offset_gain_q_mv = $&gate_offset_gain_q_mv"
 echo "gate_offset_vm_i_mv = $&gate_offset_vm_i_mv"
 echo "gate_offset_vm_q_mv = $&gate_offset_vm_q_mv"
+
+* nodesets from this operating point, for a warm start of every later one
+let warm_index = 0
+foreach warm_node $warm_nodes
+  let warm_index = warm_index + 1
+  let warm_volts = v($warm_node)
+  alterparam ws_$&warm_index = $&warm_volts
+end
+reset
+option noopiter=0
+option nodedamping itl1=400
 
 * 16 phase states
 foreach rs 0.5

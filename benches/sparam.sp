@@ -6,6 +6,7 @@
 .include spice/gvs_top.spice
 .include build/spice/gvs_decoder_held.spice
 .include benches/lib/code_pins.spice
+.include build/spice/gvs_top_nodesets.spice
 
 * supply, reference and ports
 Vsupply vsupply 0 {vdd}
@@ -29,12 +30,33 @@ foreach code 7 0
   alter vbit_g2 dc = gain_bit
   alter vbit_g1 dc = gain_bit
   alter vbit_g0 dc = gain_bit
+  alter vbit_ph3 dc = 0
+  alter vbit_ph2 dc = 0
+  alter vbit_ph1 dc = 0
+  alter vbit_ph0 dc = 0
+
+  * nodesets from state 0 at this gain code, for a warm start of its 16 states
+  op
+  let warm_index = 0
+  foreach warm_node $warm_nodes
+    let warm_index = warm_index + 1
+    let warm_volts = v($warm_node)
+    alterparam ws_$&warm_index = $&warm_volts
+  end
+  reset
+  option noopiter=0
+  option nodedamping itl1=400
+
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let gain_bit = floor($code/7)
     let code_now = $k
     let bit_3 = floor(code_now/8)
     let bit_2 = floor(code_now/4) - 2*floor(code_now/8)
     let bit_1 = floor(code_now/2) - 2*floor(code_now/4)
     let bit_0 = code_now - 2*floor(code_now/2)
+    alter vbit_g2 dc = gain_bit
+    alter vbit_g1 dc = gain_bit
+    alter vbit_g0 dc = gain_bit
     alter vbit_ph3 dc = bit_3
     alter vbit_ph2 dc = bit_2
     alter vbit_ph1 dc = bit_1

@@ -6,6 +6,7 @@
 .include spice/gvs_top.spice
 .include build/spice/gvs_decoder_held.spice
 .include benches/lib/code_pins.spice
+.include build/spice/gvs_top_nodesets.spice
 .param rsupply=0.5
 
 * supply, reference and ports
@@ -22,6 +23,20 @@ XDUT rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n ibias vdd 0 0 gvs_top
 .control
 set noaskquit
 set num_threads=1
+
+* operating point at the starting codes
+op
+
+* nodesets from this operating point, for a warm start of every later one
+let warm_index = 0
+foreach warm_node $warm_nodes
+  let warm_index = warm_index + 1
+  let warm_volts = v($warm_node)
+  alterparam ws_$&warm_index = $&warm_volts
+end
+reset
+option noopiter=0
+option nodedamping itl1=400
 
 * 16 phase states, then again with no supply resistance
 foreach rs 0.5 1e-6

@@ -25,6 +25,17 @@
 * adds no noise source.
 .options noopiter rshunt=1e9 gminfactor=3 pivrel=1e-2
 
+* Every analysis command of ngspice 45 sets the circuit up afresh and starts
+* Newton from zero, so a solution never carries over to the next code; only
+* nodesets do, and they are read when the circuit is loaded. The AC decks
+* therefore solve one operating point as above, copy it into the nodesets of
+* build/spice/gvs_top_nodesets.spice (every net below XDUT, with the drawn
+* core as extracted), reload the circuit and solve each later code by direct
+* iteration from those nodesets, with node damping. Where a code flips many
+* decoder lines this takes up to about 400 iterations, hence itl1=400. A code
+* that does not converge within them falls back to the gmin stepping above,
+* and one that fails that too still fails the run.
+
 * phase code
 Vbit_ph3   bit_ph3   0 {code_bit(ph, 3)}
 Btie_ph3   tie_ph3   0 v = {vdd}*(1 - v(bit_ph3))
