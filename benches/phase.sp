@@ -1,4 +1,4 @@
-* phase: 16 phase states at 2.2 GHz and maximum gain, with operating-point checks
+* phase: 16 phase states at maximum gain, 2.0 to 2.3 GHz, with operating-point checks
 * ----------------------------------------------------------------------------
 * phase.sp   RMS phase and gain error over the 16 phase states
 * ----------------------------------------------------------------------------
@@ -62,10 +62,17 @@ foreach rs 0.5
     alter vbit_ph2 dc = bit_2
     alter vbit_ph1 dc = bit_1
     alter vbit_ph0 dc = bit_0
-    ac lin 1 2.2g 2.2g
-    let s21_re = real(2*v(rf_out))
-    let s21_im = imag(2*v(rf_out))
+    ac lin 4 2.0g 2.3g
+    let s21 = 2*v(rf_out)
+    let s21_re = real(s21[2])
+    let s21_im = imag(s21[2])
     echo "s21 $rs $k $&s21_re $&s21_im"
+    foreach point 0 1 2 3
+      let band_mhz = frequency[$point]/1e6
+      let band_re = real(s21[$point])
+      let band_im = imag(s21[$point])
+      echo "s21_band $rs $k $&band_mhz $&band_re $&band_im"
+    end
     destroy all
   end
 end

@@ -69,6 +69,85 @@ def test_phase_one_supply_only():
         phase.figures(phase_records(bench, bench))
 
 
+def band_records(phase_dev, gain_dev, order=None, frequencies=(2000, 2100, 2200, 2300)):
+    """s21_band rows with alternating phase and gain deviations of the given size at each frequency."""
+    states = np.arange(16)
+    order = states if order is None else order
+    sign = np.where(states % 2 == 0, 1.0, -1.0)
+    rows = []
+    for mhz, dphase, dgain in zip(frequencies, phase_dev, gain_dev):
+        s21 = polar(10 + dgain * sign, 175 + 22.5 * states + dphase * sign)
+        rows += [[0.5, k, mhz, s21[k].real, s21[k].imag] for k in order]
+    return np.array(rows)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_band_known_answer(reverse):
+    phase_dev, gain_dev = [1.0, 2.0, 0.5, 3.0], [0.2, 0.6, 0.1, 0.3]
+    if reverse:
+        phase_dev[0], phase_dev[3] = phase_dev[3], phase_dev[0]
+        gain_dev[0], gain_dev[3] = gain_dev[3], gain_dev[0]
+    errors = phase.band_errors(band_records(phase_dev, gain_dev, order=np.arange(16)[::-1]))
+    result = phase.band_figures(errors)
+    low, high = ("2300", "2000") if reverse else ("2000", "2300")
+    assert result[f"rms_phase_err_{low}mhz_deg"] == pytest.approx(1.0, abs=1e-9)
+    assert result["rms_phase_err_2100mhz_deg"] == pytest.approx(2.0, abs=1e-9)
+    assert result[f"rms_phase_err_{high}mhz_deg"] == pytest.approx(3.0, abs=1e-9)
+    assert result["rms_gain_err_2100mhz_db"] == pytest.approx(0.6, abs=1e-9)
+    assert result["rms_phase_err_worst_deg"] == pytest.approx(3.0, abs=1e-9)
+    assert result["rms_phase_err_worst_mhz"] == int(high)
+    assert result["rms_gain_err_worst_db"] == pytest.approx(0.6, abs=1e-9)
+    assert result["rms_gain_err_worst_mhz"] == 2100
+    assert "rms_phase_err_2200mhz_deg" not in result
+    assert errors[2200]["rms_phase_err_deg"] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_band_worst_at_centre():
+    result = phase.band_figures(phase.band_errors(band_records([1, 1, 4, 2], [0.1, 0.1, 0.5, 0.2])))
+    assert result["rms_phase_err_worst_deg"] == pytest.approx(4.0, abs=1e-9)
+    assert result["rms_phase_err_worst_mhz"] == 2200
+    assert result["rms_gain_err_worst_mhz"] == 2200
+
+
+@pytest.mark.parametrize("frequencies", [(2000, 2100, 2200, 2400), (2000, 2100, 2200, 2200)])
+def test_band_wrong_frequencies(frequencies):
+    with pytest.raises(ValueError, match="expected"):
+        phase.band_errors(band_records([1] * 4, [0.1] * 4, frequencies=frequencies))
+
+
+def test_band_missing_state():
+    records = band_records([1] * 4, [0.1] * 4)
+    records = np.delete(records, 20, axis=0)
+    with pytest.raises(ValueError, match="2100 MHz"):
+        phase.band_errors(records)
+
+
+def write_log(path, centre, band):
+    lines = ["Circuit: phase"]
+    lines += [f"s21 {row[0]:g} {int(row[1])} {row[2]:.9g} {row[3]:.9g}" for row in centre]
+    lines += [f"s21_band {row[0]:g} {int(row[1])} {row[2]:g} {row[3]:.9g} {row[4]:.9g}" for row in band]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_phase_bench_log(tmp_path):
+    band = band_records([1.0, 2.0, 0.5, 3.0], [0.2, 0.6, 0.1, 0.3])
+    centre = band[band[:, 2] == 2200][:, [0, 1, 3, 4]]
+    result = phase.phase_bench(write_log(tmp_path / "run.log", centre, band))
+    assert result["rms_phase_err_deg"] == pytest.approx(0.5, abs=1e-6)
+    assert result["rms_gain_err_db"] == pytest.approx(0.1, abs=1e-6)
+    assert result["rms_phase_err_worst_deg"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_phase_bench_disagreement_and_missing_band(tmp_path):
+    band = band_records([1.0, 2.0, 0.5, 3.0], [0.2, 0.6, 0.1, 0.3])
+    centre = band[band[:, 2] == 2100][:, [0, 1, 3, 4]]
+    with pytest.raises(ValueError, match="disagree"):
+        phase.phase_bench(write_log(tmp_path / "run.log", centre, band))
+    with pytest.raises(ValueError, match="no 's21_band' records"):
+        phase.phase_bench(write_log(tmp_path / "run.log", centre, band[:0]))
+
+
 # ----------------------------------------------------------------------------
 # gain
 # ----------------------------------------------------------------------------

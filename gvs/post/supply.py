@@ -6,4 +6,4 @@
 from gvs.post import phase
 
 if __name__ == "__main__":
-    phase.main(phase.supply_coupling, "supply.py")
+    phase.main(phase.supply_bench, "supply.py")
