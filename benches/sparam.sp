@@ -70,8 +70,10 @@ foreach code 7 0
 end
 
 * run time
-* The model bench runs a copy of the phase deck without $ROOT, so the
-* script is looked up above the run folder.
+* gvs/cpu.py is looked up above the run folder, because the model bench runs
+* a copy of the phase deck in which signoff has not replaced the root.
 shell python3 -c "import pathlib, runpy; root = next(p for p in pathlib.Path.cwd().parents if (p / 'gvs/cpu.py').is_file()); runpy.run_path(str(root / 'gvs/cpu.py'), run_name='__main__')"
+load cpu_time.raw
+echo "cpu_s = $&cpu_s"
 .endc
 .end

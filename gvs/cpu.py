@@ -3,17 +3,20 @@
 # cpu.py   CPU seconds of the ngspice run that calls it
 # ----------------------------------------------------------------------------
 
-# A deck calls this through its shell command as the last step of its control
-# section, so that the run's user plus system time lands in its log as cpu_s.
-# The ngspice that runs the deck is the nearest ancestor of this process with
-# that name; the shell that ngspice starts for the command stands in between.
+# A deck calls this through its shell command at the end of its control
+# section, then loads the raw file that it writes and echoes cpu_s. Printing
+# here would not do, because ngspice does not flush its own output before a
+# shell command, so the line could land inside one of the deck's records. The
+# ngspice that runs the deck is the nearest ancestor of this process with that
+# name; the shell that ngspice starts for the command stands in between.
 
 import os
 import sys
 from pathlib import Path
 
-SIMULATOR = "ngspice"
+SIMULATOR  = "ngspice"
 MAX_LEVELS = 4
+RAW_FILE   = "cpu_time.raw"
 
 
 def read_stat(text):
@@ -45,12 +48,19 @@ def simulator_seconds(pid, ticks_per_second, stat=None):
     raise ValueError(f"no {SIMULATOR} among the {MAX_LEVELS} nearest ancestors")
 
 
+def raw_text(seconds):
+    """ngspice ASCII raw file with the one real vector cpu_s."""
+    return "\n".join(["Title: CPU time of this run", "Date: -", "Plotname: CPU time",
+                      "Flags: real", "No. Variables: 1", "No. Points: 1", "Variables:",
+                      "\t0\tcpu_s\ttime", "Values:", f" 0\t{seconds:.1f}", ""])
+
+
 def main():
     try:
         seconds = simulator_seconds(os.getppid(), os.sysconf("SC_CLK_TCK"))
+        Path(RAW_FILE).write_text(raw_text(seconds))
     except (OSError, ValueError) as error:
         sys.exit(f"cpu.py: {error}")
-    print(f"cpu_s = {seconds:.1f}", flush=True)
 
 
 if __name__ == "__main__":

@@ -39,3 +39,10 @@ def test_no_ngspice_above():
 def test_garbled_stat(line):
     with pytest.raises(ValueError):
         cpu.read_stat(line)
+
+
+def test_raw_file_holds_one_vector():
+    lines = cpu.raw_text(130.04).splitlines()
+    assert "No. Variables: 1" in lines and "No. Points: 1" in lines
+    assert lines[lines.index("Variables:") + 1].split() == ["0", "cpu_s", "time"]
+    assert lines[lines.index("Values:") + 1].split() == ["0", "130.0"]
