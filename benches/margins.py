@@ -71,7 +71,7 @@ Rref    vdd ibias 1meg
 Rsource rf_in 0 50
 Rload   rf_out 0 50
 
-XDUT rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n ibias vdd 0 0 gvs_top
+XDUT rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n ibias vdd 0 0 vdd gvs_top
 
 .options noopiter
 

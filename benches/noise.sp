@@ -19,7 +19,7 @@ Rsource source rf_in 50
 * The load is noiseless, because the noise figure counts what the IP adds.
 Rload   rf_out 0 50 noisy=0
 
-XDUT rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n ibias vdd 0 0 gvs_top
+XDUT rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n ibias vdd 0 0 vdd gvs_top
 
 * lone rppd into a noiseless load
 Vcheck  check_in 0 dc 0 ac 1

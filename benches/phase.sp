@@ -18,7 +18,7 @@ Vsource source 0 dc 0 ac 1
 Rsource source rf_in 50
 Rload   rf_out 0 50
 
-XDUT rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n ibias vdd 0 0 gvs_top
+XDUT rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n ibias vdd 0 0 vdd gvs_top
 
 .control
 set noaskquit

@@ -16,7 +16,7 @@ Rref    vdd ibias 1meg
 Vport1  rf_in  0 dc 0 ac 1 portnum 1 z0 50
 Vport2  rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
-XDUT rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n ibias vdd 0 0 gvs_top
+XDUT rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n ibias vdd 0 0 vdd gvs_top
 
 .control
 set noaskquit

@@ -11,7 +11,7 @@
 + q_dump_3 q_dump_2 q_dump_1 q_dump_0
 + g_on_6 g_on_5 g_on_4 g_on_3 g_on_2 g_on_1 g_on_0 g_off_6 g_off_5 g_off_4 g_off_3 g_off_2 g_off_1
 + g_off_0
-+ vdd vss vss_out
++ vdd vss vss_out vdd_out
 
 * bias and supply
 XBIAS  ibias nbias vb vbg vbv vdd vss gvs_bias
@@ -67,8 +67,10 @@ XDUM6  t2p g_on_6 t2n vdd sg13_lv_pmos w=3.0u l=2u ng=6 m=1
 * output buffer
 * It returns through vss_out, a pin of its own, so that the 10 mA of signal
 * current in its sinks and dummy load stays out of the ground that the
-* single-ended input is referred to.
-XOUT   t2p t2n nbias rf_out vdd vss_out gvs_outbuf
+* single-ended input is referred to. Its followers' drains take a supply pin
+* of their own, vdd_out, because with 1 nH in every pin the follower current
+* in vdd moved the whole on-chip vdd and vss, which the decap ties together.
+XOUT   t2p t2n nbias rf_out vdd_out vss_out gvs_outbuf
 
 * estimated wire loads outside the drawn core
 Cw_in   rf_in vss 50f
@@ -81,7 +83,7 @@ Cw_out  rf_out vss 50f
 * ============================================================================
 * Top level with the decoder
 * ============================================================================
-.subckt gvs_top rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n ibias vdd vss vss_out
+.subckt gvs_top rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n ibias vdd vss vss_out vdd_out
 XDEC vdd vss ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n
 + i_plus_3 i_plus_2 i_plus_1 i_plus_0 i_minus_3 i_minus_2 i_minus_1 i_minus_0 i_dump_3 i_dump_2
 + i_dump_1 i_dump_0 q_plus_3 q_plus_2 q_plus_1 q_plus_0 q_minus_3 q_minus_2 q_minus_1 q_minus_0
@@ -94,5 +96,5 @@ XRF rf_in rf_out ibias
 + q_dump_3 q_dump_2 q_dump_1 q_dump_0
 + g_on_6 g_on_5 g_on_4 g_on_3 g_on_2 g_on_1 g_on_0 g_off_6 g_off_5 g_off_4 g_off_3 g_off_2 g_off_1
 + g_off_0
-+ vdd vss vss_out gvs_rf
++ vdd vss vss_out vdd_out gvs_rf
 .ends gvs_top

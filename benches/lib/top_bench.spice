@@ -31,4 +31,4 @@ Xbuf_load   load   load_drive   vdigital  0  sg13g2_buf_2
 Xbuf_rst_n  rst_n  rst_n_drive  vdigital  0  sg13g2_buf_2
 
 * device under test
-XDUT rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n ibias vdd 0 0 gvs_top
+XDUT rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n ibias vdd 0 0 vdd gvs_top
