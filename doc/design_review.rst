@@ -35,7 +35,8 @@ called a block bench.
        on the decoder's kit-cell gate chains at every corner and on the analog chain alone at ff_cold and
        ss_hot, and no floating node was found. The check without gmin stepping is listed as pending.
        The gmin stepping itself needs rshunt, a smaller gmin factor and a larger pivot ratio, set in
-       benches/lib/code_pins.spice (doc/failures, note on the operating point of the gain bench).
+       benches/lib/code_pins.spice (doc/failures, note on the operating point of the gain bench). The
+       later operating points of each AC bench start from nodesets of an earlier one.
    * - DR-2
      - serious
      - The balun's CS drain (near 1.1 V) and follower source (near 0.1 V) drive the gain pair DC-coupled,
@@ -177,3 +178,22 @@ called a block bench.
        comparison with a 5 ps reference allows it.
      - The synthesis log gives the cell count. The step comparison is recorded in the datasheet,
        section 10.
+   * - DR-17
+     - serious
+     - The RC-CR hybrid gives exact quadrature, but its I/Q amplitude ratio follows w R C, which moves
+       by about 20 % over the corners and 7 % across the band, so the RMS phase error is largest at
+       2.0 GHz at ff_cold.
+     - No corrector is in the design. A one-section RC polyphase corrector is the fix that the review
+       names, to be adopted only where every binding row holds with it.
+     - phase prints the RMS phase and gain error at 2.0, 2.1 and 2.3 GHz beside its 2.2 GHz rows, and
+       the worst of the four frequencies, at every corner, as figures without a row.
+   * - DR-18
+     - serious
+     - The review found that 0.1 nH in series with vss, with the output stage returned through vss,
+       raised the RMS phase error at ff_cold from 4.43 to 5.41 deg, because the output stage's 10 mA
+       of signal current flowed through the ground that the single-ended input is referred to.
+     - The output stage returns through a pin of its own, vss_out, and its followers' drains take a
+       supply pin of their own, vdd_out (doc/failures, note on the output stage's supply pin).
+     - pins puts 0.1, 0.3 and 1 nH with 0.1 ohm in series with each of vdd, vdd_out, vss and vss_out,
+       at every corner, with its worst RMS phase error as the row pins_phase_rms (at most 5 deg). A
+       planted fault returns the output stage to vss.

@@ -39,6 +39,8 @@ The top cell gvs_top has the pins listed below.
 | rst_n    | input     | asynchronous reset to phase 0 and gain code 0, active low        |
 | ibias    | input     | 100 uA reference current into an NMOS diode                      |
 | vdd, vss | supply    | 1.2 V, shared by the RF blocks and the decoder                   |
+| vdd_out  | supply    | 1.2 V, drains of the output followers                            |
+| vss_out  | supply    | return of the output followers' sinks and the dummy load         |
 
 ## 3 Performance
 
@@ -127,9 +129,25 @@ point as it is.
 
 The phase change with the supply resistance is almost entirely a shift common to the 16 states, from the
 12.5 mV DC drop across the 0.5 ohm, and its spread about that shift was 0.014 deg at ff_cold (a one-state AC deck of the schematic, before the core was drawn). The
-operating points of the AC benches are found by gmin stepping, because direct Newton iteration diverges
-on the decoder's gate chains. The noise shares at tt in state 0 are 41 % in the baluns, 33 % in the gain
+first operating point of each AC bench is found by gmin stepping, because direct Newton iteration diverges
+on the decoder's gate chains, and the later ones by direct iteration from nodesets (section 10). The noise shares at tt in state 0 are 41 % in the baluns, 33 % in the gain
 stages, 10 % in the hybrid, 7 % in the drawn core and 4 % in the source (noise bench of the same run, 14.9 dB).
+
+The phase bench also prints its RMS errors at 2.0, 2.1 and 2.3 GHz beside the 2.2 GHz rows (DR-17),
+and the pins bench puts 0.1, 0.3 and 1 nH with 0.1 ohm in series with each of vdd, vdd_out, vss and
+vss_out (DR-18), its worst RMS phase error being the row pins_phase_rms. Neither ran in the CI run
+above. The table below gives their figures from `signoff sim` runs of the circuits of commit 37188c3
+(gvs_core extracted, 2026-12-24), at the two corners that were run.
+
+| Figure                                              | tt                 | ff_cold            |
+|-----------------------------------------------------|--------------------|--------------------|
+| RMS phase error at 2.0 / 2.1 / 2.3 GHz (deg)        | 2.26 / 1.37 / 0.91 | 6.33 / 5.36 / 3.53 |
+| Worst RMS gain error over the band (dB)             | 0.33 at 2.0 GHz    | 0.95 at 2.0 GHz    |
+| Pins, RMS phase error at 0.1 / 0.3 / 1 nH (deg)     | 0.74 / 0.78 / 1.04 | 4.44 / 4.44 / 4.49 |
+
+The worst of the band lies at 2.0 GHz at both corners. With 1 nH in every pin and the followers'
+drains on vdd, the pins bench read 6.42 deg at ff_cold, which is why they have the pin vdd_out
+(doc/failures, note on the output stage's supply pin).
 
 The walk checks each code change that the decoder makes before it breaks. The table below gives, for the
 2 to 10 step and for the 0 to 8 step with load held high for 50 ns, the time from the load edge to the
@@ -320,6 +338,11 @@ commit f36b0bd.
 | Gain-stage load R2 ten times too long                     | circuit     | vds_margin          |
 | A plus drain of the core drawn onto t1p's other side      | layout      | LVS (core)          |
 | One VGA group of the decoder one gain code late           | logic       | logic_failures      |
+| Output stage returned to vss instead of vss_out (1)       | circuit     | pins_phase_rms      |
+
+(1) Added after that run. On a patched copy, `signoff sim` of the pins bench at ff_cold reads 4.55,
+5.79 and 14.93 deg at 0.1, 0.3 and 1 nH (gvs_core extracted, 2026-12-24), against 4.49 deg at most
+without the fault.
 
 The gain-stage fault moves the model's figures, as the table below shows for tt. The faulted figures
 come from `signoff sim` of the model and margins benches on a patched copy (2026-12-23, gvs_core
@@ -378,6 +401,44 @@ bits are registered. The AC benches carry the decoder with its 7 flops held as k
 transistors) and step their codes with alter, so each deck is parsed once and keeps one mismatch draw for
 all its states. The p1db bench steps the input from -40 dBm through -26 to -18.8 dBm in one 22.7 ns
 transient per state, which brackets the compression point at every corner.
+
+Each ngspice analysis sets the circuit up again and starts Newton from zero, so an operating point
+does not carry over to the next code, and the gmin stepping from zero (doc/failures, note on the direct
+operating point) took about 400 iterations at every code. Only nodesets outlast a new analysis, and
+ngspice reads them when it loads the circuit. make therefore writes build/spice/gvs_top_nodesets.spice
+with a nodeset on each of the 625 nets below gvs_top (the drawn core as extracted). Each AC deck solves
+one operating point by gmin stepping, copies it into those nodesets, reloads the circuit, and solves
+the later codes by direct iteration from the nodesets with node damping and at most 400 iterations. A
+code that does not converge that way falls back to gmin stepping from zero, and one that fails that too
+fails the run. Reloading takes about 2 s and every analysis about 0.8 s of set-up besides its
+iterations, so the gain and sparam benches take new nodesets at each gain code and the pins bench at
+each state, whose three inductances share one operating point. Direct iteration from another code's
+nodesets still diverges for part of the codes, most at ff_cold (5 of 15 states in the phase bench).
+
+Every deck prints its CPU time as cpu_s, the user plus system time of its ngspice run, which gvs/cpu.py
+reads from /proc. The table below compares the decks before and after the nodesets, from `signoff sim`
+runs on this machine with up to two ngspice runs at once (gvs_core extracted, 2026-12-24). The largest
+change of any S21 between the two runs is given beside them.
+
+| Bench  | Corner  | CPU before (s) | CPU after (s) | Largest S21 change      |
+|--------|---------|----------------|---------------|-------------------------|
+| gain   | ss_cold | 426.3          | 295.9         | 0.0002 dB, 0.003 deg    |
+| gain   | tt      | 578.3 (3)      | 446.9         | 0.0003 dB, 0.004 deg    |
+| sparam | tt      | 277.8          | 158.4 (1)     | 0.0002 dB, 0.0004 deg   |
+| phase  | tt      | 68.3 (2)       | 55.2          | 0.0002 dB, 0.004 deg    |
+| supply | tt      | 98.4           | 80.0          | 0.0003 dB, 0.004 deg    |
+| noise  | tt      | 72.7           | 46.6          | 0.002 % of output noise |
+| phase  | ff_cold | -              | 75.9          | -                       |
+| pins   | tt      | -              | 179.6         | -                       |
+| pins   | ff_cold | -              | 200.1         | -                       |
+
+(1) With nodesets on the nets outside the drawn core only, as first written.
+(2) The deck that signoff wrote, run again by hand under /usr/bin/time.
+(3) From the raw file that gvs/cpu.py wrote at the end of the run.
+
+The figures of those benches moved by at most 0.0007 deg (the supply coupling at tt, 0.3295 deg before
+and 0.3302 deg after) and 0.0001 dB. At tt the gain bench fell back to gmin stepping at 21 of its 128
+codes, and at ss_cold at 2.
 
 The sideband bench uses a 30 ps maximum step, chosen by the comparison below of phase state 0 at
 ss_cold (schematic core, 2026-12-23) against a 5 ps reference. The walk and p1db keep 20 ps.
