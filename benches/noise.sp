@@ -6,6 +6,7 @@
 .include spice/gvs_top.spice
 .include build/spice/gvs_decoder_held.spice
 .include benches/lib/code_pins.spice
+.include build/spice/gvs_top_nodesets.spice
 
 * supply, reference and ports
 Vsupply vsupply 0 {vdd}
@@ -18,7 +19,7 @@ Rsource source rf_in 50
 * The load is noiseless, because the noise figure counts what the IP adds.
 Rload   rf_out 0 50 noisy=0
 
-XDUT rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n ibias vdd 0 0 gvs_top
+XDUT rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n ibias vdd 0 0 vdd gvs_top
 
 * lone rppd into a noiseless load
 Vcheck  check_in 0 dc 0 ac 1
@@ -28,6 +29,20 @@ Rcheck  check 0 100 noisy=0
 .control
 set noaskquit
 set num_threads=1
+
+* operating point at the starting codes
+op
+
+* nodesets from this operating point, for a warm start of every later one
+let warm_index = 0
+foreach warm_node $warm_nodes
+  let warm_index = warm_index + 1
+  let warm_volts = v($warm_node)
+  alterparam ws_$&warm_index = $&warm_volts
+end
+reset
+option noopiter=0
+option nodedamping itl1=400
 
 * rppd check
 ac lin 1 2.2g 2.2g
@@ -54,5 +69,12 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   echo "noise_state $k $&onoise_spectrum $&onoise_rsource"
   destroy all
 end
+
+* run time
+* gvs/cpu.py is looked up above the run folder, because the model bench runs
+* a copy of the phase deck in which signoff has not replaced the root.
+shell python3 -c "import pathlib, runpy; root = next(p for p in pathlib.Path.cwd().parents if (p / 'gvs/cpu.py').is_file()); runpy.run_path(str(root / 'gvs/cpu.py'), run_name='__main__')"
+load cpu_time.raw
+echo "cpu_s = $&cpu_s"
 .endc
 .end

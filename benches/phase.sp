@@ -1,4 +1,4 @@
-* phase: 16 phase states at 2.2 GHz and maximum gain, with operating-point checks
+* phase: 16 phase states at maximum gain, 2.0 to 2.3 GHz, with operating-point checks
 * ----------------------------------------------------------------------------
 * phase.sp   RMS phase and gain error over the 16 phase states
 * ----------------------------------------------------------------------------
@@ -6,6 +6,7 @@
 .include spice/gvs_top.spice
 .include build/spice/gvs_decoder_held.spice
 .include benches/lib/code_pins.spice
+.include build/spice/gvs_top_nodesets.spice
 .param rsupply=0.5
 
 * supply, reference and ports
@@ -17,7 +18,7 @@ Vsource source 0 dc 0 ac 1
 Rsource source rf_in 50
 Rload   rf_out 0 50
 
-XDUT rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n ibias vdd 0 0 gvs_top
+XDUT rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n ibias vdd 0 0 vdd gvs_top
 
 .control
 set noaskquit
@@ -38,6 +39,17 @@ echo "gate_offset_gain_q_mv = $&gate_offset_gain_q_mv"
 echo "gate_offset_vm_i_mv = $&gate_offset_vm_i_mv"
 echo "gate_offset_vm_q_mv = $&gate_offset_vm_q_mv"
 
+* nodesets from this operating point, for a warm start of every later one
+let warm_index = 0
+foreach warm_node $warm_nodes
+  let warm_index = warm_index + 1
+  let warm_volts = v($warm_node)
+  alterparam ws_$&warm_index = $&warm_volts
+end
+reset
+option noopiter=0
+option nodedamping itl1=400
+
 * 16 phase states
 foreach rs 0.5
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -50,12 +62,26 @@ foreach rs 0.5
     alter vbit_ph2 dc = bit_2
     alter vbit_ph1 dc = bit_1
     alter vbit_ph0 dc = bit_0
-    ac lin 1 2.2g 2.2g
-    let s21_re = real(2*v(rf_out))
-    let s21_im = imag(2*v(rf_out))
+    ac lin 4 2.0g 2.3g
+    let s21 = 2*v(rf_out)
+    let s21_re = real(s21[2])
+    let s21_im = imag(s21[2])
     echo "s21 $rs $k $&s21_re $&s21_im"
+    foreach point 0 1 2 3
+      let band_mhz = frequency[$point]/1e6
+      let band_re = real(s21[$point])
+      let band_im = imag(s21[$point])
+      echo "s21_band $rs $k $&band_mhz $&band_re $&band_im"
+    end
     destroy all
   end
 end
+
+* run time
+* gvs/cpu.py is looked up above the run folder, because the model bench runs
+* a copy of the phase deck in which signoff has not replaced the root.
+shell python3 -c "import pathlib, runpy; root = next(p for p in pathlib.Path.cwd().parents if (p / 'gvs/cpu.py').is_file()); runpy.run_path(str(root / 'gvs/cpu.py'), run_name='__main__')"
+load cpu_time.raw
+echo "cpu_s = $&cpu_s"
 .endc
 .end

@@ -6,6 +6,7 @@
 .include spice/gvs_top.spice
 .include build/spice/gvs_decoder_held.spice
 .include benches/lib/code_pins.spice
+.include build/spice/gvs_top_nodesets.spice
 
 * supply, reference and ports
 Vsupply vsupply 0 {vdd}
@@ -15,7 +16,7 @@ Rref    vdd ibias 1meg
 Vport1  rf_in  0 dc 0 ac 1 portnum 1 z0 50
 Vport2  rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
-XDUT rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n ibias vdd 0 0 gvs_top
+XDUT rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n ibias vdd 0 0 vdd gvs_top
 
 .control
 set noaskquit
@@ -29,12 +30,33 @@ foreach code 7 0
   alter vbit_g2 dc = gain_bit
   alter vbit_g1 dc = gain_bit
   alter vbit_g0 dc = gain_bit
+  alter vbit_ph3 dc = 0
+  alter vbit_ph2 dc = 0
+  alter vbit_ph1 dc = 0
+  alter vbit_ph0 dc = 0
+
+  * nodesets from state 0 at this gain code, for a warm start of its 16 states
+  op
+  let warm_index = 0
+  foreach warm_node $warm_nodes
+    let warm_index = warm_index + 1
+    let warm_volts = v($warm_node)
+    alterparam ws_$&warm_index = $&warm_volts
+  end
+  reset
+  option noopiter=0
+  option nodedamping itl1=400
+
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let gain_bit = floor($code/7)
     let code_now = $k
     let bit_3 = floor(code_now/8)
     let bit_2 = floor(code_now/4) - 2*floor(code_now/8)
     let bit_1 = floor(code_now/2) - 2*floor(code_now/4)
     let bit_0 = code_now - 2*floor(code_now/2)
+    alter vbit_g2 dc = gain_bit
+    alter vbit_g1 dc = gain_bit
+    alter vbit_g0 dc = gain_bit
     alter vbit_ph3 dc = bit_3
     alter vbit_ph2 dc = bit_2
     alter vbit_ph1 dc = bit_1
@@ -46,5 +68,12 @@ foreach code 7 0
     destroy all
   end
 end
+
+* run time
+* gvs/cpu.py is looked up above the run folder, because the model bench runs
+* a copy of the phase deck in which signoff has not replaced the root.
+shell python3 -c "import pathlib, runpy; root = next(p for p in pathlib.Path.cwd().parents if (p / 'gvs/cpu.py').is_file()); runpy.run_path(str(root / 'gvs/cpu.py'), run_name='__main__')"
+load cpu_time.raw
+echo "cpu_s = $&cpu_s"
 .endc
 .end

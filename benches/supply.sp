@@ -6,6 +6,7 @@
 .include spice/gvs_top.spice
 .include build/spice/gvs_decoder_held.spice
 .include benches/lib/code_pins.spice
+.include build/spice/gvs_top_nodesets.spice
 .param rsupply=0.5
 
 * supply, reference and ports
@@ -17,11 +18,25 @@ Vsource source 0 dc 0 ac 1
 Rsource source rf_in 50
 Rload   rf_out 0 50
 
-XDUT rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n ibias vdd 0 0 gvs_top
+XDUT rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n ibias vdd 0 0 vdd gvs_top
 
 .control
 set noaskquit
 set num_threads=1
+
+* operating point at the starting codes
+op
+
+* nodesets from this operating point, for a warm start of every later one
+let warm_index = 0
+foreach warm_node $warm_nodes
+  let warm_index = warm_index + 1
+  let warm_volts = v($warm_node)
+  alterparam ws_$&warm_index = $&warm_volts
+end
+reset
+option noopiter=0
+option nodedamping itl1=400
 
 * 16 phase states, then again with no supply resistance
 foreach rs 0.5 1e-6
@@ -43,5 +58,12 @@ foreach rs 0.5 1e-6
     destroy all
   end
 end
+
+* run time
+* gvs/cpu.py is looked up above the run folder, because the model bench runs
+* a copy of the phase deck in which signoff has not replaced the root.
+shell python3 -c "import pathlib, runpy; root = next(p for p in pathlib.Path.cwd().parents if (p / 'gvs/cpu.py').is_file()); runpy.run_path(str(root / 'gvs/cpu.py'), run_name='__main__')"
+load cpu_time.raw
+echo "cpu_s = $&cpu_s"
 .endc
 .end
