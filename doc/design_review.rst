@@ -207,7 +207,41 @@ called a block bench.
        through it, and the PMOS mirror that feeds the replicas takes its gate from the reference
        diode, so the charge that the output sinks leave on nbias no longer reaches vb, vbg and vbv.
        The tank's step itself stays, because only a dump path through the tank inside the drawn
-       core would remove it.
+       core would remove it (listed in signoff/pending). The same step set the tank's common mode
+       ringing near 2.47 GHz with a Q near 70, because its de-Q resistor sat from side to side, so
+       that resistor is now split in two halves about vdd (doc/failures, note on the common mode of
+       the VM tank). The sideband window opens 18.5 ns after the first load.
      - settle loads (0, 7), (8, 7) and (5, 0) after reset, each for 150 ns, and prints the longest
        time until the carrier stays within 1 deg and 0.1 dB of the final code's AC state (row
        settle_time, at most 100 ns) and the lasting step of nbias, vbv and vbg, at every corner.
+       sideband reads its worst state over a second window and prints the difference (row
+       sideband_window_change, at most 0.5 dB).
+   * - DR-26
+     - serious
+     - The corrector of DR-17 as first written, ring (I+, Q+, I-, Q-) with C taking the next input,
+       cancels the signal, because the hybrid's Q output leads I. Its output is -44 dB at tt and -17 to
+       -19 dB at the corners, and the 16 states fall on 0 and 180 deg.
+     - Not built. A corrector must take through C the input that lags its R input by 90 deg, ring
+       (I+, Q-, I-, Q+), with a block bench that shows the opposite sequence at least 30 dB down.
+     - Open. No corrector is in the design, and the item stands in signoff/pending with DR-17.
+   * - DR-27
+     - serious
+     - Placed between the gain stages and the VM gates, the corrector loses 3.9 to 4.0 dB, which takes
+       the lowest S21 at ss_hot from 5.0 dB to 1.5 to 2.3 dB. A doubled VM or doubled gain stages stay
+       1.15 to 1.5 dB short within 40 mW.
+     - Not built. A corrector is adopted only with a drive and placement that hold S21, power and every
+       other row, screened first on the behavioural model.
+     - Open, with DR-17 and DR-26 in signoff/pending. No study has been run yet.
+   * - DR-28
+     - serious
+     - The CI run of commit 4f330f3 took 366 core-minutes and 58 minutes on 8 cores, against 240
+       core-minutes, which a 2-core machine runs in the 120 minutes at which a landing is refused. The
+       sideband alone took 123 core-minutes, and the AC benches solved every code's operating point
+       from zero by gmin stepping.
+     - The AC benches start each code from nodesets of an earlier operating point, pins reads its
+       three inductances from one analysis per state, p1db brackets the compression point with a
+       reference and two levels, and the transients take the largest maximum step that a recorded
+       comparison with a 5 ps reference allows. The biases settle within 10 ns of a load edge, so the
+       sideband window opens after a short lead-in.
+     - .ci/run prints its core-minutes and wall time at the end, every bench prints its CPU time
+       (cpu_s), and the README records both figures of the last run.
