@@ -11,6 +11,7 @@ from pathlib import Path
 from gvs import measure as gm
 from gvs import tran as tr
 from gvs.post import walk
+from gvs.usage import cpu_seconds
 
 # Bench conditions
 FREQUENCY    = 2.2e9
@@ -165,6 +166,7 @@ def main():
     errors = gm.phase_errors_deg(phases)
     for code in range(16):
         print(f"state {code} phase_error_deg {errors[code]:.3f} gain_db {gains[code]:.3f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"rms_phase_err_deg = {gm.rms_phase_error_deg(phases):.4g}")
     print(f"rms_gain_err_db = {gm.rms_about_mean(gains):.4g}")
 

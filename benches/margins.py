@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from gvs import tran as tr
+from gvs.usage import cpu_seconds
 
 ROOT = tr.ROOT
 
@@ -110,6 +111,7 @@ def main():
         print(f"margin_{name}_mv = {margins[name]:.4g}")
     least = min(margins, key=margins.get)
     print(f"least_stack {least}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"least_vds_margin_mv = {margins[least]:.4g}")
 
 
