@@ -423,6 +423,50 @@ def mu_min(s11, s12, s21, s22):
 
 
 # ----------------------------------------------------------------------------
+# Terminated multiports
+# ----------------------------------------------------------------------------
+
+def terminated_voltages(s, z0, impedances, emf):
+    """Port voltages of a multiport whose port k is driven by emf[k] behind impedances[k].
+
+    s is the S-matrix with s[i, j] = S_(i+1)_(j+1) as ngspice prints it, in power
+    waves on the real reference impedances z0. A termination may be a short.
+    """
+    try:
+        matrix = np.asarray(s, dtype=complex)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"s: not a numeric matrix ({error})") from None
+    if matrix.ndim != 2 or matrix.shape[0] != matrix.shape[1] or matrix.shape[0] == 0:
+        raise ValueError(f"s: expected a square matrix, got shape {matrix.shape}")
+    if not np.all(np.isfinite(matrix)):
+        raise ValueError("s: contains NaN or infinite values")
+    ports = matrix.shape[0]
+    reference = _real_vector("z0", z0)
+    loads = _complex_vector("impedances", impedances)
+    drive = _complex_vector("emf", emf)
+    for name, vector in (("z0", reference), ("impedances", loads), ("emf", drive)):
+        if vector.size != ports:
+            raise ValueError(f"{name}: {vector.size} values for {ports} ports")
+    if np.any(reference <= 0.0):
+        raise ValueError(f"z0: reference impedances must be positive, got {reference.tolist()}")
+    if np.any(loads + reference == 0.0):
+        raise ValueError("impedances: a termination of -z0 has no wave form")
+
+    # Waves leaving each termination: a = gamma b + a_source
+    root = np.sqrt(reference)
+    gamma = (loads - reference) / (loads + reference)
+    source = root * drive / (loads + reference)
+
+    # b = S a, hence (1 - S gamma) b = S a_source
+    system = np.eye(ports) - matrix * gamma[None, :]
+    if np.linalg.cond(system) > 1e12:
+        raise ValueError("the terminated network is singular")
+    outgoing = np.linalg.solve(system, matrix @ source)
+    incoming = gamma * outgoing + source
+    return root * (incoming + outgoing)
+
+
+# ----------------------------------------------------------------------------
 # Compression
 # ----------------------------------------------------------------------------
 

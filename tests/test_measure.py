@@ -386,6 +386,58 @@ def test_mu_bad_input():
 
 
 # ----------------------------------------------------------------------------
+# Terminated multiports
+# ----------------------------------------------------------------------------
+
+def series_resistor(ohm, z1, z2):
+    """S-matrix in power waves of a series resistor between ports of reference z1 and z2."""
+    total = ohm + z1 + z2
+    through = 2.0 * math.sqrt(z1 * z2) / total
+    return np.array([[(ohm + z2 - z1) / total, through], [through, (ohm + z1 - z2) / total]])
+
+
+@pytest.mark.parametrize("z1, z2", [(50.0, 50.0), (50.0, 0.1), (0.1, 2.0)])
+@pytest.mark.parametrize("source, load", [(50.0, 50.0), (50.0, 3.0 + 4.0j), (0.5, 0.0)])
+def test_terminated_series_resistor(z1, z2, source, load):
+    volts = gm.terminated_voltages(series_resistor(20.0, z1, z2), [z1, z2], [source, load],
+                                   [1.0, 0.0])
+    current = 1.0 / (source + 20.0 + load)
+    assert volts[0] == pytest.approx((20.0 + load) * current, rel=1e-12, abs=1e-15)
+    assert volts[1] == pytest.approx(load * current, rel=1e-12, abs=1e-15)
+
+
+def test_terminated_in_reference_is_plain_s():
+    s = np.array([[0.2 + 0.1j, 0.01], [1.5 - 2.0j, -0.3j]])
+    volts = gm.terminated_voltages(s, [50.0, 50.0], [50.0, 50.0], [1.0, 0.0])
+    assert 2.0 * volts[1] == pytest.approx(1.5 - 2.0j, rel=1e-12)
+    assert 2.0 * volts[0] == pytest.approx(1.2 + 0.1j, rel=1e-12)
+
+
+def test_terminated_drive_at_second_port():
+    volts = gm.terminated_voltages(series_resistor(20.0, 50.0, 0.1), [50.0, 0.1], [50.0, 10.0],
+                                   [0.0, 2.0])
+    assert volts[0] == pytest.approx(2.0 * 50.0 / 80.0, rel=1e-12)
+
+
+def test_terminated_bad_input():
+    good = series_resistor(20.0, 50.0, 50.0)
+    with pytest.raises(ValueError, match="square"):
+        gm.terminated_voltages(good[:1], [50.0, 50.0], [50.0, 50.0], [1.0, 0.0])
+    with pytest.raises(ValueError, match="NaN"):
+        gm.terminated_voltages([[math.nan, 0.0], [0.0, 0.0]], [50.0, 50.0], [50.0, 50.0],
+                               [1.0, 0.0])
+    with pytest.raises(ValueError, match="3 values for 2 ports"):
+        gm.terminated_voltages(good, [50.0, 50.0, 50.0], [50.0, 50.0], [1.0, 0.0])
+    with pytest.raises(ValueError, match="positive"):
+        gm.terminated_voltages(good, [50.0, 0.0], [50.0, 50.0], [1.0, 0.0])
+    with pytest.raises(ValueError, match="-z0"):
+        gm.terminated_voltages(good, [50.0, 50.0], [50.0, -50.0], [1.0, 0.0])
+    with pytest.raises(ValueError, match="singular"):
+        gm.terminated_voltages([[1.0, 0.0], [0.0, 0.0]], [50.0, 50.0], [1e300, 50.0],
+                               [1.0, 0.0])
+
+
+# ----------------------------------------------------------------------------
 # Compression
 # ----------------------------------------------------------------------------
 
