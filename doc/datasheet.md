@@ -389,7 +389,8 @@ commit f36b0bd.
 
 (1) Added after that run. On a patched copy, `signoff sim` of the pins bench at ff_cold reads 4.55,
 5.79 and 14.93 deg at 0.1, 0.3 and 1 nH (gvs_core extracted, 2026-12-24), against 4.49 deg at most
-without the fault.
+without the fault. The bench from the six-port S-matrix reads 4.55, 5.80 and 15.11 deg on the circuits
+of commit e2feb0f (section 10).
 
 The gain-stage fault moves the model's figures, as the table below shows for tt. The faulted figures
 come from `signoff sim` of the model and margins benches on a patched copy (2026-12-23, gvs_core
@@ -484,9 +485,9 @@ one operating point by gmin stepping, copies it into those nodesets, reloads the
 the later codes by direct iteration from the nodesets with node damping and at most 400 iterations. A
 code that does not converge that way falls back to gmin stepping from zero, and one that fails that too
 fails the run. Reloading takes about 2 s and every analysis about 0.8 s of set-up besides its
-iterations, so the gain and sparam benches take new nodesets at each gain code and the pins bench at
-each state, whose three inductances share one operating point. Direct iteration from another code's
-nodesets still diverges for part of the codes, most at ff_cold (5 of 15 states in the phase bench).
+iterations, so the gain and sparam benches take new nodesets at each gain code. Direct iteration from
+another code's nodesets still diverges for part of the codes, most at ff_cold (5 of 15 states in the
+phase bench).
 
 Every deck prints its CPU time as cpu_s, the user plus system time of its ngspice run, which gvs/cpu.py
 reads from /proc. The table below compares the decks before and after the nodesets, from `signoff sim`
@@ -512,6 +513,38 @@ change of any S21 between the two runs is given beside them.
 The figures of those benches moved by at most 0.0007 deg (the supply coupling at tt, 0.3295 deg before
 and 0.3302 deg after) and 0.0001 dB. At tt the gain bench fell back to gmin stepping at 21 of its 128
 codes, and at ss_cold at 2.
+
+The pins bench takes one S-parameter analysis per state. Its deck makes rf_in, rf_out and each of the
+four supply and ground pins a port, so that one operating point and one `sp` run at 2.2 GHz give the
+state's six-port S-matrix, and gvs/post/pins.py terminates that matrix for each pin inductance. A port
+source of ngspice 45 keeps its z0 in series in every analysis, the operating point included. In a test
+deck, 1 V behind a 50 ohm port into 50 ohm read 0.5 V in the operating point, and a port of 0.1 ohm in
+series with 0.5 and 1 ohm from 1 V carried 0.625 A. Each pin of the deck therefore reaches the board
+through a port in series at 0 V with z0 = 0.1 ohm, which stands for the pin's 0.1 ohm at DC, and the
+supply's 0.5 ohm stays in the deck, so the operating point is that of the bench with inductors. The RF
+ports put 50 ohm to ground at DC, as the source and load resistors did. ngspice writes S_i_j in power
+waves on each port's own z0, and a port may float between two nets. The post script terminates port k
+in Z_k through its reflection (Z_k - z0_k)/(Z_k + z0_k): rf_in is driven by 1 V behind 50 ohm, rf_out is
+loaded by 50 ohm and every pin is terminated in 0.1 ohm plus jwL. S21 is 2 v(rf_out), as in the deck
+with inductors. On a four-port RC test deck with a floating port, this matched an `ac` run of the same
+network with its terminations in place to seven digits.
+
+The table below compares the two decks on the circuits of commit e2feb0f (`signoff sim`, gvs_core
+extracted, 2026-12-24, two runs at once), the fault on a patched copy. The deck with inductors is that
+of commit c2ab315, which solved three operating points and reloaded the circuit once per state. The
+largest change of any state's S21 is taken over the three inductances.
+
+| Run          | Corner  | CPU before (s) | CPU after (s) | RMS phase error, 0.1 / 0.3 / 1 nH | Largest S21 change     |
+|--------------|---------|----------------|---------------|-----------------------------------|------------------------|
+| pins         | tt      | 199.0          | 63.4          | 0.74 / 0.77 / 1.02 deg            | 0.0001 dB, 0.0011 deg  |
+| pins         | ff_cold | 192.7          | 84.6          | 4.44 / 4.44 / 4.49 deg            | 0.0003 dB, 0.0013 deg  |
+| pins, fault  | ff_cold | 202.5          | 62.8          | 4.55 / 5.80 / 15.11 deg           | 0.00002 dB, 0.0001 deg |
+
+The new deck solves state 0 by gmin stepping, copies it into the nodesets once and solves the 16 states
+from them, as the phase bench does. At ff_cold two states fell back to gmin stepping. Taking each
+state's nodesets from the state before, with a reload per state, cost 130.7 s at tt. The 1.02 deg at
+1 nH and tt differs from the 1.04 deg of section 3 because the tanks and the bias have changed since
+commit c2ab315, and the deck with inductors reads 1.02 deg on them too.
 
 The sideband bench uses a 30 ps maximum step, chosen by the comparison below of phase state 0 at
 ss_cold (schematic core, 2026-12-23) against a 5 ps reference. The walk and p1db keep 20 ps.
