@@ -27,13 +27,13 @@ SECOND_STOP   = WINDOW_START + 2 * sideband.PERIOD + 0.1e-9
 PHASE_STATES = 16
 GAIN_CODE    = 7
 
-# A coarser step reads the sideband higher. With the tank's common mode damped
+# A coarser step reads the sideband higher. With the tanks' common mode damped
 # (one-off runs, gvs_core extracted, window at 20 ns), state 6 at ss_cold read
-# -40.28 dBc at 5 ps, -39.92 at 30 ps and -39.62 at 40 ps, state 0 at ss_cold
-# -40.99 and -40.92 at 5 and 40 ps, and state 6 at ff_cold -42.67 and -41.82.
-# 40 ps errs on the safe side by 0.07 to 0.85 dB for three quarters of the CPU
-# time of 30 ps.
-MAX_STEP = 40e-12
+# -40.28 dBc at 5 ps, -39.92 at 30 ps, -39.62 at 40 ps and -38.83 at 50 ps,
+# state 0 at ss_cold -40.99, -40.92 and -40.24 at 5, 40 and 50 ps, and state 6
+# at ff_cold -42.67, -41.82 and -40.67. 50 ps errs on the safe side by 0.75 to
+# 2.0 dB for 80 % of the CPU time of 40 ps, which CI's budget needs.
+MAX_STEP = 50e-12
 
 
 def state_deck(phase, header, netlist, stop=STOP):
