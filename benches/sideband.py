@@ -27,19 +27,24 @@ SECOND_STOP   = WINDOW_START + 2 * sideband.PERIOD + 0.1e-9
 PHASE_STATES = 16
 GAIN_CODE    = 7
 
-# A coarser step reads the sideband higher. With the tanks' common mode damped
-# (one-off runs, gvs_core extracted, window at 20 ns), state 6 at ss_cold read
-# -40.28 dBc at 5 ps, -39.92 at 30 ps, -39.62 at 40 ps and -38.83 at 50 ps,
-# state 0 at ss_cold -40.99, -40.92 and -40.24 at 5, 40 and 50 ps, and state 6
-# at ff_cold -42.67, -41.82 and -40.67. 50 ps errs on the safe side by 0.75 to
-# 2.0 dB for 80 % of the CPU time of 40 ps, which CI's budget needs.
-MAX_STEP = 50e-12
+# The load and reset inputs have tanh edges, because the corners of a PWL
+# source are breakpoints, at each of which ngspice cuts the step and takes a
+# first-order step, and that disturbance, repeated by the 10 MHz strobe, read
+# as sideband. State 6 at ss_cold (one-off runs, gvs_core extracted, window at
+# 20 ns) read -40.28 dBc at a 5 ps step with PWL edges, and -38.83 at 50 ps
+# with PWL edges against -39.94 at 50 ps and -39.74 at 60 ps with tanh edges.
+# State 0 at ss_cold read -40.99 at 5 ps, -40.68 at 50 ps and -40.43 at 60 ps,
+# and state 6 at ff_cold -42.67, -42.32 and -42.12, so 60 ps errs on the safe
+# side by 0.54 to 0.56 dB. At 70 ps the two windows of state 6 differed by
+# 0.93 dB.
+MAX_STEP = 60e-12
 
 
 def state_deck(phase, header, netlist, stop=STOP):
     rises = [FIRST_LOAD + index * STROBE_PERIOD
              for index in range(int((stop - FIRST_LOAD) // STROBE_PERIOD) + 1)]
-    sources = tr.input_sources(RESET_RELEASE, rises, LOAD_HIGH, [(0.0, phase, GAIN_CODE)])
+    sources = tr.input_sources(RESET_RELEASE, rises, LOAD_HIGH, [(0.0, phase, GAIN_CODE)],
+                               shape="tanh")
     return tr.transient_deck(f"sideband phase {phase}", header, netlist, sources, stop,
                              f"sideband{phase}.txt", ["time", "v(rf_out)"], ripple=RIPPLE,
                              max_step=MAX_STEP)

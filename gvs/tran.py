@@ -2,6 +2,7 @@
 # tran.py   decks and parallel ngspice runs for the transient benches
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import re
 import subprocess
@@ -114,25 +115,62 @@ def pwl(initial, changes, edge=EDGE):
     return "pwl(" + " ".join(f"{when:.12g} {value}" for when, value in points) + ")"
 
 
+def smooth(initial, changes, edge=EDGE):
+    """B-source expression of a logic input at 0 or {vdd} with tanh edges.
+
+    Each edge rises or falls from 10 to 90 % in edge and is centred half an
+    edge after its change time, as the ramp of pwl() is. A smooth source sets
+    no breakpoints, so the step control does not cut the step and drop to
+    first order at every corner of the input.
+    """
+    if initial not in (0, 1):
+        raise ValueError(f"logic level must be 0 or 1, got {initial!r}")
+    edge = float(edge)
+    if not edge > 0.0:
+        raise ValueError(f"edge must be positive, got {edge!r}")
+    tau = edge / (2.0 * math.atanh(0.8))
+    terms = []
+    level = initial
+    last = -math.inf
+    for when, new in sorted(changes):
+        if new not in (0, 1):
+            raise ValueError(f"logic level must be 0 or 1, got {new!r}")
+        if new == level:
+            continue
+        if when < last + edge:
+            raise ValueError(f"change at {when!r} s comes within an edge of the one before")
+        sign = "+" if new > level else "-"
+        terms.append(f"{sign}(1+tanh((time-{when + edge / 2:.12g})/{tau:.6g}))")
+        level = new
+        last = when + edge
+    if not terms:
+        return "V = {vdd}" if initial else "V = 0"
+    return f"V = {{vdd}}*({initial}+0.5*({''.join(terms)}))"
+
+
 def code_bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def input_sources(reset_release, loads, load_high, code_changes):
-    """V sources for rst_n, load, ph3..ph0 and g2..g0.
+def input_sources(reset_release, loads, load_high, code_changes, shape="pwl"):
+    """Sources for rst_n, load, ph3..ph0 and g2..g0.
 
     loads are rising-edge times and load_high the high time of every load, or
     a list with one high time per load. code_changes is a list of (time,
-    phase, gain), the first at time 0 giving the starting codes.
+    phase, gain), the first at time 0 giving the starting codes. shape is
+    "pwl" for V sources with ramps or "tanh" for B sources with smooth edges.
     """
+    if shape not in ("pwl", "tanh"):
+        raise ValueError(f"shape must be 'pwl' or 'tanh', got {shape!r}")
+    level = pwl if shape == "pwl" else smooth
     if not code_changes or code_changes[0][0] != 0.0:
         raise ValueError("the first code change must be at time 0")
     highs = list(load_high) if isinstance(load_high, (list, tuple)) else [load_high] * len(loads)
     if len(highs) != len(loads):
         raise ValueError(f"{len(highs)} high times for {len(loads)} loads")
-    sources = {"rst_n": pwl(0, [(reset_release, 1)]),
-               "load": pwl(0, [edge for rise, high in zip(loads, highs)
-                               for edge in ((rise, 1), (rise + high, 0))])}
+    sources = {"rst_n": level(0, [(reset_release, 1)]),
+               "load": level(0, [edge for rise, high in zip(loads, highs)
+                                 for edge in ((rise, 1), (rise + high, 0))])}
     first = code_changes[0]
     for name, width, field in (("ph", 4, 1), ("g", 3, 2)):
         start = code_bits(first[field], width)
@@ -140,8 +178,9 @@ def input_sources(reset_release, loads, load_high, code_changes):
             bit = width - 1 - position
             changes = [(entry[0], code_bits(entry[field], width)[position])
                        for entry in code_changes[1:]]
-            sources[f"{name}{bit}"] = pwl(start[position], changes)
-    return "\n".join(f"V{name}_drive {name}_drive 0 {text}" for name, text in sources.items())
+            sources[f"{name}{bit}"] = level(start[position], changes)
+    kind = "V" if shape == "pwl" else "B"
+    return "\n".join(f"{kind}{name}_drive {name}_drive 0 {text}" for name, text in sources.items())
 
 
 # ----------------------------------------------------------------------------

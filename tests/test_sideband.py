@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -150,21 +151,28 @@ def test_window_holds_one_strobe_period():
     assert stop < sideband_run.STOP
 
 
+def load_edges(deck):
+    """Centre times of the load's rising and falling edges in a sideband deck."""
+    load = [line for line in deck.splitlines() if line.startswith("Bload_drive")][0]
+    edges = re.findall(r"([+-])\(1\+tanh\(\(time-(\S+?)\)/", load)
+    return [(sign, float(when)) for sign, when in edges]
+
+
 def test_second_window_deck_reloads_through_both_windows():
     deck = sideband_run.state_deck(3, "/header.spice", "/cells.spice", sideband_run.SECOND_STOP)
-    load = [line for line in deck.splitlines() if line.startswith("Vload_drive")][0]
-    assert "2.015e-07 0 2.016e-07 {vdd}" in load
+    rises = [when for sign, when in load_edges(deck) if sign == "+"]
+    assert rises == pytest.approx([1.55e-9, 101.55e-9, 201.55e-9])
     assert sideband_run.WINDOW_START + 2 * sideband.PERIOD < sideband_run.SECOND_STOP
 
 
 def test_state_deck_reloads_held_code():
     deck = sideband_run.state_deck(6, "/header.spice", "/cells.spice")
-    lines = {line.split()[0]: line for line in deck.splitlines() if line.startswith("V")}
-    assert lines["Vload_drive"].endswith(
-        "pwl(0 0 1.5e-09 0 1.6e-09 {vdd} 2.5e-09 {vdd} 2.6e-09 0 "
-        "1.015e-07 0 1.016e-07 {vdd} 1.025e-07 {vdd} 1.026e-07 0)")
-    assert lines["Vph3_drive"].endswith(" 0")
-    assert lines["Vph2_drive"].endswith("{vdd}")
-    assert lines["Vph1_drive"].endswith("{vdd}")
-    assert lines["Vph0_drive"].endswith(" 0")
+    edges = load_edges(deck)
+    assert [sign for sign, _ in edges] == ["+", "-", "+", "-"]
+    assert [when for _, when in edges] == pytest.approx([1.55e-9, 2.55e-9, 101.55e-9, 102.55e-9])
+    lines = {line.split()[0]: line for line in deck.splitlines() if line.startswith("B")}
+    assert lines["Bph3_drive"].endswith(" 0")
+    assert lines["Bph2_drive"].endswith("{vdd}")
+    assert lines["Bph1_drive"].endswith("{vdd}")
+    assert lines["Bph0_drive"].endswith(" 0")
     assert ".param ripple=0.01 rf_emf=0.02" in deck
