@@ -31,7 +31,7 @@ GAIN_CODE    = 7
 # source are breakpoints, at each of which ngspice cuts the step and takes a
 # first-order step, and that disturbance, repeated by the 10 MHz strobe, read
 # as sideband. State 6 at ss_cold (one-off runs, gvs_core extracted, window at
-# 20 ns) read -40.28 dBc at a 5 ps step with PWL edges, and -38.83 at 50 ps
+# 20 ns) read -40.28 dBc at a 5 ps step with either edge, and -38.83 at 50 ps
 # with PWL edges against -39.94 at 50 ps and -39.74 at 60 ps with tanh edges.
 # State 0 at ss_cold read -40.99 at 5 ps, -40.68 at 50 ps and -40.43 at 60 ps,
 # and state 6 at ff_cold -42.67, -42.32 and -42.12, so 60 ps errs on the safe
