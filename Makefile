@@ -50,9 +50,14 @@ NODESET_SOURCES := spice/gvs_top.spice build/spice/gvs_decoder_held.spice $(NETL
 
 nodesets: build/spice/gvs_top_nodesets.spice
 
+# Nets of the AC decks around XDUT. Without nodesets they start from zero, and
+# the supply, the bias input and the tied code pins then take several of the
+# clamped iterations that each cost about 90 ms.
+NODESET_OUTER := vdd ibias rf_in rf_out ph3 ph2 ph1 ph0 g2 g1 g0 load rst_n
+
 build/spice/gvs_top_nodesets.spice: $(NODESET_SOURCES) gvs/nodesets.py
 	$(PYTHON) -m gvs.nodesets $(NODESET_SOURCES) --top gvs_top --instance xdut \
-	  --devices sg13_lv_nmos,sg13_lv_pmos,rppd,cap_cmim --output $@
+	  --devices sg13_lv_nmos,sg13_lv_pmos,rppd,cap_cmim --outer "$(NODESET_OUTER)" --output $@
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem

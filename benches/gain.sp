@@ -9,6 +9,10 @@
 .include build/spice/gvs_top_nodesets.spice
 .param rsupply=0.5
 
+* KLU takes about a third less time for each operating point than the default
+* solver (datasheet, section 10). The noise deck keeps the default solver.
+.options klu keepopinfo
+
 * supply, reference and ports
 Vsupply vsupply 0 {vdd}
 Rsupply vsupply vdd {rsupply}
@@ -25,36 +29,21 @@ set noaskquit
 set num_threads=1
 
 * 8 gain codes, 16 phase states each
+* State 0 of gain codes 7, 5, 3 and 1 is solved from the nodesets of the code
+* before it (gain code 7 by gmin stepping from zero), and its operating point,
+* which keepopinfo keeps, becomes the nodesets of the next 31 codes. A change
+* of gain bit 1 or 2 takes the decoder about twice as many iterations as one
+* of bit 0 or of the phase code, and a reload costs about as much as 300.
+* gvs/warm.py writes the nodesets' alterparam lines from the printout in a
+* tenth of the time of a loop over the nets here. The script written first
+* stops the run if warm.py does not replace it.
 foreach code 7 6 5 4 3 2 1 0
-  let code_now = $code
-  let gain_2 = floor(code_now/4)
-  let gain_1 = floor(code_now/2) - 2*floor(code_now/4)
-  let gain_0 = code_now - 2*floor(code_now/2)
-  alter vbit_g2 dc = gain_2
-  alter vbit_g1 dc = gain_1
-  alter vbit_g0 dc = gain_0
-  alter vbit_ph3 dc = 0
-  alter vbit_ph2 dc = 0
-  alter vbit_ph1 dc = 0
-  alter vbit_ph0 dc = 0
-
-  * nodesets from state 0 at this gain code, for a warm start of its 16 states
-  op
-  let warm_index = 0
-  foreach warm_node $warm_nodes
-    let warm_index = warm_index + 1
-    let warm_volts = v($warm_node)
-    alterparam ws_$&warm_index = $&warm_volts
-  end
-  reset
-  option noopiter=0
-  option nodedamping itl1=400
-
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let code_now = $code
     let gain_2 = floor(code_now/4)
     let gain_1 = floor(code_now/2) - 2*floor(code_now/4)
     let gain_0 = code_now - 2*floor(code_now/2)
+    let fresh = ($k = 0) * gain_0
     let code_now = $k
     let bit_3 = floor(code_now/8)
     let bit_2 = floor(code_now/4) - 2*floor(code_now/8)
@@ -71,6 +60,21 @@ foreach code 7 6 5 4 3 2 1 0
     let s21_re = real(2*v(rf_out))
     let s21_im = imag(2*v(rf_out))
     echo "s21 $k $code $&s21_re $&s21_im"
+
+    * nodesets from this code's operating point
+    if fresh
+      setplot previous
+      echo "*ng_script" > warm_nodesets.script
+      echo "echo nodesets were not copied" >> warm_nodesets.script
+      echo "quit 1" >> warm_nodesets.script
+      print all > warm_op.txt
+      echo $warm_nodes > warm_nets.txt
+      shell python3 -c "import pathlib, runpy; root = next(p for p in pathlib.Path.cwd().parents if (p / 'gvs/warm.py').is_file()); runpy.run_path(str(root / 'gvs/warm.py'), run_name='__main__')"
+      source warm_nodesets.script
+      reset
+      option noopiter=0
+      option nodedamping itl1=400
+    end
     destroy all
   end
 end

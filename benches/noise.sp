@@ -34,12 +34,16 @@ set num_threads=1
 op
 
 * nodesets from this operating point, for a warm start of every later one
-let warm_index = 0
-foreach warm_node $warm_nodes
-  let warm_index = warm_index + 1
-  let warm_volts = v($warm_node)
-  alterparam ws_$&warm_index = $&warm_volts
-end
+* gvs/warm.py writes their alterparam lines from the printout in a tenth of
+* the time of a loop over the nets here. The script written first stops the
+* run if warm.py does not replace it.
+echo "*ng_script" > warm_nodesets.script
+echo "echo nodesets were not copied" >> warm_nodesets.script
+echo "quit 1" >> warm_nodesets.script
+print all > warm_op.txt
+echo $warm_nodes > warm_nets.txt
+shell python3 -c "import pathlib, runpy; root = next(p for p in pathlib.Path.cwd().parents if (p / 'gvs/warm.py').is_file()); runpy.run_path(str(root / 'gvs/warm.py'), run_name='__main__')"
+source warm_nodesets.script
 reset
 option noopiter=0
 option nodedamping itl1=400

@@ -8,6 +8,10 @@
 .include benches/lib/code_pins.spice
 .include build/spice/gvs_top_nodesets.spice
 
+* KLU takes about a third less time for each operating point than the default
+* solver (datasheet, section 10). The noise deck keeps the default solver.
+.options klu keepopinfo
+
 * supply, reference and ports
 Vsupply vsupply 0 {vdd}
 Rsupply vsupply vdd 0.5
@@ -25,28 +29,13 @@ set wr_singlescale
 set wr_vecnames
 
 * gain codes 7 and 0, 16 phase states each
+* State 0 of each gain code is solved from the nodesets of the code before it
+* (gain code 7 by gmin stepping from zero), and the operating point of its band
+* sweep, which keepopinfo keeps, becomes the nodesets of the next 31 sweeps.
+* gvs/warm.py writes the nodesets' alterparam lines from the printout in a
+* tenth of the time of a loop over the nets here. The script written first
+* stops the run if warm.py does not replace it.
 foreach code 7 0
-  let gain_bit = floor($code/7)
-  alter vbit_g2 dc = gain_bit
-  alter vbit_g1 dc = gain_bit
-  alter vbit_g0 dc = gain_bit
-  alter vbit_ph3 dc = 0
-  alter vbit_ph2 dc = 0
-  alter vbit_ph1 dc = 0
-  alter vbit_ph0 dc = 0
-
-  * nodesets from state 0 at this gain code, for a warm start of its 16 states
-  op
-  let warm_index = 0
-  foreach warm_node $warm_nodes
-    let warm_index = warm_index + 1
-    let warm_volts = v($warm_node)
-    alterparam ws_$&warm_index = $&warm_volts
-  end
-  reset
-  option noopiter=0
-  option nodedamping itl1=400
-
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let gain_bit = floor($code/7)
     let code_now = $k
@@ -63,6 +52,25 @@ foreach code 7 0
     alter vbit_ph0 dc = bit_0
     sp lin 7 2.0g 2.3g
     wrdata band_g{$code}_p{$k}.txt S_1_1 S_1_2 S_2_1 S_2_2
+
+    * nodesets from the operating point of state 0
+    if $k eq 0
+      setplot previous
+      echo "*ng_script" > warm_nodesets.script
+      echo "echo nodesets were not copied" >> warm_nodesets.script
+      echo "quit 1" >> warm_nodesets.script
+      print all > warm_op.txt
+      echo $warm_nodes > warm_nets.txt
+      shell python3 -c "import pathlib, runpy; root = next(p for p in pathlib.Path.cwd().parents if (p / 'gvs/warm.py').is_file()); runpy.run_path(str(root / 'gvs/warm.py'), run_name='__main__')"
+      source warm_nodesets.script
+      reset
+      option noopiter=0
+      option nodedamping itl1=400
+      let gain_bit = floor($code/7)
+      alter vbit_g2 dc = gain_bit
+      alter vbit_g1 dc = gain_bit
+      alter vbit_g0 dc = gain_bit
+    end
     sp dec 20 0.1g 20g
     wrdata wide_g{$code}_p{$k}.txt S_1_1 S_1_2 S_2_1 S_2_2
     destroy all

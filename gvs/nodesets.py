@@ -94,13 +94,26 @@ def nets_below(subckts, cell, prefix, devices):
     return names
 
 
+def outer_nets(words):
+    """Nets of the including deck around the instance, in the order given."""
+    names = []
+    for word in words:
+        name = word.lower()
+        if not name or "." in name or name in GROUNDS:
+            raise ValueError(f"outer net {word!r} is not a net name of the including deck")
+        if name in names:
+            raise ValueError(f"outer net {name} is named twice")
+        names.append(name)
+    return names
+
+
 def include_text(names, source):
     """Parameters ws_N, a nodeset on each net, and the net list for the control section."""
     params = [f"ws_{number}=0" for number in range(1, len(names) + 1)]
     nodesets = [f"v({name})={{ws_{number}}}" for number, name in enumerate(names, 1)]
     lines = [
         "* " + "-" * 76,
-        "* gvs_top_nodesets.spice   nodesets of the nets below XDUT",
+        "* gvs_top_nodesets.spice   nodesets of the nets in and around XDUT",
         "* " + "-" * 76,
         "",
         f"* Written by gvs/nodesets.py from {source}. Do not edit.",
@@ -122,16 +135,18 @@ def main(argv=None):
     parser.add_argument("--top", required=True)
     parser.add_argument("--instance", required=True)
     parser.add_argument("--devices", required=True, help="kit device subcircuits")
+    parser.add_argument("--outer", default="", help="nets of the including deck around the instance")
     parser.add_argument("--output", required=True, type=Path)
     args = parser.parse_args(argv)
     try:
         subckts = read_subckts(path.read_text() for path in args.netlists)
         names = nets_below(subckts, args.top.lower(), args.instance.lower(),
                            set(args.devices.lower().split(",")))
+        if not names:
+            raise ValueError(f"{args.top} has no nets below it")
+        names += outer_nets(args.outer.split())
     except (OSError, ValueError) as error:
         sys.exit(f"nodesets.py: {error}")
-    if not names:
-        sys.exit(f"nodesets.py: {args.top} has no nets below it")
     args.output.parent.mkdir(parents=True, exist_ok=True)
     args.output.write_text(include_text(names, f"the netlists of {args.top}"))
 

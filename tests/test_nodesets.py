@@ -48,3 +48,44 @@ def test_garbled_netlist(bad, message):
     text = HIERARCHY.replace(bad, message, 1)
     with pytest.raises(ValueError):
         nets(text)
+
+
+def test_outer_nets_follow_the_instance_nets():
+    names = nodesets.outer_nets(["VDD", "ibias", "rf_in"])
+    assert names == ["vdd", "ibias", "rf_in"]
+    text = nodesets.include_text(["xdut.a"] + names, "a test")
+    assert ".nodeset v(xdut.a)={ws_1} v(vdd)={ws_2} v(ibias)={ws_3} v(rf_in)={ws_4}" in text
+    assert "+ xdut.a vdd ibias rf_in\n" in text
+
+
+@pytest.mark.parametrize("words, message", [
+    (["vdd", "ibias", "vdd"], "named twice"),
+    (["xdut.a"], "not a net name"),
+    (["0"], "not a net name"),
+    (["gnd"], "not a net name"),
+])
+def test_bad_outer_nets(words, message):
+    with pytest.raises(ValueError, match=message):
+        nodesets.outer_nets(words)
+
+
+def test_outer_net_named_twice_in_another_case():
+    with pytest.raises(ValueError, match="vdd is named twice"):
+        nodesets.outer_nets(["vdd", "ibias", "VDD"])
+
+
+def test_command_line_writes_outer_nets(tmp_path):
+    output = tmp_path / "nodesets.spice"
+    nodesets.main([str(CASES / "nodesets_hierarchy.spice"), "--top", "top", "--instance", "xdut",
+                   "--devices", "nmos_dev,cap_dev", "--outer", "vdd ibias", "--output", str(output)])
+    text = output.read_text()
+    assert "v(xdut.xb.hidden)={ws_5} v(vdd)={ws_6}" in text
+    assert "v(ibias)={ws_7}" in text
+
+
+def test_command_line_refuses_a_bad_outer_net(tmp_path):
+    output = tmp_path / "nodesets.spice"
+    with pytest.raises(SystemExit, match="outer net 'xdut.mid'"):
+        nodesets.main([str(CASES / "nodesets_hierarchy.spice"), "--top", "top", "--instance", "xdut",
+                       "--devices", "nmos_dev,cap_dev", "--outer", "xdut.mid", "--output", str(output)])
+    assert not output.exists()
