@@ -35,7 +35,7 @@ set num_threads=1
 * of gain bit 1 or 2 takes the decoder about twice as many iterations as one
 * of bit 0 or of the phase code, and a reload costs about as much as 300.
 * gvs/warm.py writes the nodesets' alterparam lines from the printout in a
-* tenth of the time of a loop over the nets here. The script written first
+* fifth of the time of a loop over the nets here. The script written first
 * stops the run if warm.py does not replace it.
 foreach code 7 6 5 4 3 2 1 0
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

@@ -34,7 +34,7 @@ set num_threads=1
 op
 
 * nodesets from this operating point, for a warm start of every later one
-* gvs/warm.py writes their alterparam lines from the printout in a tenth of
+* gvs/warm.py writes their alterparam lines from the printout in a fifth of
 * the time of a loop over the nets here. The script written first stops the
 * run if warm.py does not replace it.
 echo "*ng_script" > warm_nodesets.script

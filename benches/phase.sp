@@ -32,7 +32,7 @@ set num_threads=1
 * State 0 is solved by gmin stepping from zero, and its operating point, which
 * keepopinfo keeps, gives the bias figures and the nodesets of the other 15.
 * gvs/warm.py writes the nodesets' alterparam lines from the printout in a
-* tenth of the time of a loop over the nets here. The script written first
+* fifth of the time of a loop over the nets here. The script written first
 * stops the run if warm.py does not replace it.
 foreach rs 0.5
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

@@ -33,7 +33,7 @@ set wr_vecnames
 * (gain code 7 by gmin stepping from zero), and the operating point of its band
 * sweep, which keepopinfo keeps, becomes the nodesets of the next 31 sweeps.
 * gvs/warm.py writes the nodesets' alterparam lines from the printout in a
-* tenth of the time of a loop over the nets here. The script written first
+* fifth of the time of a loop over the nets here. The script written first
 * stops the run if warm.py does not replace it.
 foreach code 7 0
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

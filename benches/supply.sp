@@ -32,7 +32,7 @@ set num_threads=1
 * State 0 at 0.5 ohm is solved by gmin stepping from zero, and its operating
 * point, which keepopinfo keeps, gives the nodesets of the other 31 runs.
 * gvs/warm.py writes the nodesets' alterparam lines from the printout in a
-* tenth of the time of a loop over the nets here. The script written first
+* fifth of the time of a loop over the nets here. The script written first
 * stops the run if warm.py does not replace it.
 foreach rs 0.5 1e-6
   alter rsupply = $rs

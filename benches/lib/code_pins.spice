@@ -32,12 +32,12 @@
 * build/spice/gvs_top_nodesets.spice (every net below XDUT, with the drawn
 * core as extracted, and the deck's nets around it), reload the circuit and
 * solve later codes by direct iteration from those nodesets, with node
-* damping. A reload costs more than the 50 to 300 iterations in which a code
-* turns the decoder from the nodesets' code to its own, so the gain, phase,
-* sparam, supply and noise decks reload once (datasheet, section 10). Up to
-* 400 iterations are allowed, hence itl1=400. A code that does not converge
-* within them falls back to the gmin stepping above, and one that fails that
-* too still fails the run.
+* damping. A reload costs more than the 40 to 390 iterations in which a code
+* turns the decoder from the nodesets' code to its own, so the phase, supply
+* and noise decks reload once and the gain and sparam decks at a few gain
+* codes (datasheet, section 10). Up to 400 iterations are allowed, hence
+* itl1=400. A code that does not converge within them falls back to the gmin
+* stepping above, and one that fails that too still fails the run.
 
 * phase code
 Vbit_ph3   bit_ph3   0 {code_bit(ph, 3)}

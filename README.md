@@ -86,8 +86,8 @@ device of its own, and layout/merge_fingers.py merges them back, drops the short
 coupling capacitors under 0.5 fF at both ends, so the benches simulate 450 core transistors instead of
 1816. That netlist is the one that both sign-off configurations simulate as gvs_core. Last, gvs/nodesets.py
 writes build/spice/gvs_top_nodesets.spice, a nodeset on each of the 625 nets below the benches' gvs_top
-instance, which the AC decks fill from one operating point so that the next ones start from it (datasheet,
-section 10).
+instance and on the 13 nets of the decks around it, which the AC decks fill from one operating point
+(gvs/warm.py writes the copy) so that the next ones start from it (datasheet, section 10).
 
 `make -j4 crossings` runs the AC, block and operating-point benches once at two crossing corners (slow
 transistors with fast passives, and fast transistors with slow passives), outside CI, in about 8
@@ -110,7 +110,7 @@ The project is laid out as follows.
 | layout/       | the Magic script that draws gvs_core, and the finger merge of its extraction |
 | flow/         | the decoder through the PDK's stock OpenROAD flow, and its corner timing |
 | benches/      | ngspice decks, and one command script for each command bench of signoff/gvs.toml |
-| gvs/          | Python package: measurement code, transient-run helpers, the post scripts of the decks (gvs/post/), the behavioural model, the readers of the logic and flow runs, the nodeset writer of the AC decks and the CPU-time reader that every deck calls |
+| gvs/          | Python package: measurement code, transient-run helpers, the post scripts of the decks (gvs/post/), the behavioural model, the readers of the logic and flow runs, the nodeset writers of the AC decks, the comparison of two runs and the CPU-time reader that every deck calls |
 | signoff/      | sign-off configuration, the locked limits and the pending list           |
 | tests/        | pytest tests of the package, the decoder testbenches and the planted faults |
 | doc/          | datasheet, its plots, the design review record and notes on design failures |

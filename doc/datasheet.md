@@ -477,19 +477,94 @@ and 12 at ss_cold, P1dB at a 5 ps maximum step was -22.27 and -23.70 dBm on the 
 
 Each ngspice analysis sets the circuit up again and starts Newton from zero, so an operating point
 does not carry over to the next code, and the gmin stepping from zero (doc/failures, note on the direct
-operating point) took about 400 iterations at every code. Only nodesets outlast a new analysis, and
+operating point) takes 320 to 440 iterations at every code. Only nodesets outlast a new analysis, and
 ngspice reads them when it loads the circuit. make therefore writes build/spice/gvs_top_nodesets.spice
-with a nodeset on each of the 625 nets below gvs_top (the drawn core as extracted). Each AC deck solves
-one operating point by gmin stepping, copies it into those nodesets, reloads the circuit, and solves
-the later codes by direct iteration from the nodesets with node damping and at most 400 iterations. A
-code that does not converge that way falls back to gmin stepping from zero, and one that fails that too
-fails the run. Reloading takes about 2 s and every analysis about 0.8 s of set-up besides its
-iterations, so the gain and sparam benches take new nodesets at each gain code and the pins bench at
-each state, whose three inductances share one operating point. Direct iteration from another code's
-nodesets still diverges for part of the codes, most at ff_cold (5 of 15 states in the phase bench).
+with a nodeset on each of the 625 nets below gvs_top (the drawn core as extracted) and on the 13 nets of
+the decks around it (vdd, ibias, rf_in, rf_out and the nine code and control pins). The first code of an
+AC deck is solved by gmin stepping. Its operating point, which the option keepopinfo keeps beside the AC
+results, is printed, gvs/warm.py writes it into the parameters of the nodesets, and the circuit is
+reloaded. The later codes are solved by direct iteration from the nodesets with node damping and at most
+400 iterations. A code that does not converge that way falls back to gmin stepping, and one that fails
+that too fails the run. The gain deck reloads again at state 0 of gain codes 5, 3 and 1, the sparam deck
+at state 0 of gain code 0, and the pins deck at every state. The decks other than noise use KLU, which
+cannot run .noise.
+
+The matrix of these decks holds 4933 equations, for the 722 nets and three inner nodes (GP, SI and NOI)
+of each PSP device. The CPU time of each analysis was traced with ngspice's own statistics (rusage)
+around it, in copies of the phase deck at ss_cold (gvs_core extracted, 2026-12-24) that ran the 16
+states from the nodesets of state 0. The parts of one analysis are listed below. The two columns come
+from single runs under different loads of the machine, so their times compare only roughly.
+
+| Part of one analysis                              | Deck of commit e2feb0f   | Deck now                |
+|---------------------------------------------------|--------------------------|-------------------------|
+| Solver and nodesets                               | default solver, 625      | KLU, 638                |
+| Set-up, reordering and AC solution                | about 0.2 s              | about 0.1 s             |
+| Load of one iteration with the nodesets held      | about 90 ms              | about 90 ms             |
+| Load of one free iteration                        | about 9 ms               | about 9 ms              |
+| A code from its own nodesets                      | 12 iterations, 1.55 s    | 5 iterations, 0.28 s    |
+| States 1 to 15                                    | 55 to 125 iterations, 1.9 to 3.2 s | 49 to 188 iterations, 0.57 to 1.85 s |
+| Reload (copy of the nodesets and reset)           | 2.3 s and 3.9 s          | 0.4 s and 2.2 s         |
+
+KLU alone, with the 625 nodesets, took 26.1 s for the 16 operating points where the default solver took
+36.1 s in a run beside it. A held iteration costs ten times a free one, which fits the way the load of
+ngspice clears the row of each nodeset against every column of the matrix while the nodesets are held
+(ZeroNoncurRow in the ngspice source). With no nodesets on the 13 nets around gvs_top, those nets and
+the inner nodes start from zero and hold the nodesets for about ten iterations, and with them for two or
+three (judged by the load time). After the nodesets are released, a code other than theirs spends 40 to
+390 iterations turning the decoder over, because a code bit passes about 20 inverting stages from its
+pin to a line (input buffer, three delay cells of four stages each, decode, NOR driver and line
+inverter). The copy of the nodesets took 1.9 s as a loop over the nets in the deck, 1.7 ms for each
+lookup of a net's voltage, and takes 0.4 s as a printout of the operating point that gvs/warm.py turns
+into a script of alterparam lines.
+
+The trials below, in the same copies of the phase deck, were not adopted.
+
+| Trial                                                             | Result                                          |
+|-------------------------------------------------------------------|-------------------------------------------------|
+| Nodesets with the decoder levels of state 10 and the other levels of state 0 | state 10 in 5 iterations and 0.23 s instead of 160 and 1.76 s |
+| A reload before every code                                        | 2.2 to 3.0 s for the reset alone                |
+| Nodesets on the decoder only (default solver)                     | state 0 in 38 iterations and 4.0 s              |
+| No nodesets on the 229 inner nets of the decoder's cells (default solver) | state 0 in 100 iterations and 9.5 s     |
+| .ic in place of .nodeset                                          | every state fell back to gmin stepping          |
+| Decoder nets that change with the state set to mid-supply, to their mean or to their level in most states | 4 of 6 states fell back to gmin stepping |
+| Node damping off                                                  | 4 of 5 states fell back to gmin stepping        |
+| Nodesets from state 5 or state 10 in place of state 0             | 28.2 s with 3 fallbacks and 16.9 s with none, against 24.3 s with one, for the 16 states |
+
+A code's own decoder levels would save most of its iterations, but only a reload sets nodesets, and a
+reload costs more than the iterations that it saves. A Gray order of the codes with nodesets refreshed
+from the code before, or with the decoder's levels from a logic evaluator, was therefore not built. In a
+copy of the gain deck at tt with one reload at (0, 7), gain codes 7 and 6 took 72 and 68 iterations on
+average and gain codes 5 to 0 between 132 and 156, because a change of gain bit 1 or 2 turns over more of
+the decoder than one of bit 0 or of the phase code. The gain deck therefore reloads at gain codes 5, 3
+and 1. The fallbacks decide much of the time: one costs the 400 iterations and a gmin stepping, 4.6 to
+7.5 s, and which codes fall back changes with the solver and the nodesets. That copy of the gain deck
+converged in up to 386 iterations, so the limit of 400 stays.
 
 Every deck prints its CPU time as cpu_s, the user plus system time of its ngspice run, which gvs/cpu.py
-reads from /proc. The table below compares the decks before and after the nodesets, from `signoff sim`
+reads from /proc. The table below compares the decks of commit e2feb0f with those now, each the deck
+that signoff wrote, run again by hand at ss_cold with the two runs side by side (gvs_core extracted,
+2026-12-24). Beside them are the fallbacks to gmin stepping, and the largest change of any S21 between
+the `signoff sim` runs of the two decks that `python3 -m gvs.compare` found, over the 2.2 GHz and band
+records, and for sparam over all 54 frequencies of both sweeps.
+
+| Bench  | CPU before (s) | CPU after (s) | After against before | Fallbacks before, after | Largest S21 change   |
+|--------|----------------|---------------|----------------------|-------------------------|----------------------|
+| gain   | 322.0          | 160.9         | 0.50                 | 0, 1                    | 0.0007 dB, 0.003 deg |
+| sparam | 173.8          | 92.4          | 0.53                 | 2, 0                    | 0.0007 dB, 0.006 deg |
+| supply | 81.2           | 42.8          | 0.53                 | 0, 0                    | 0.0004 dB, 0.003 deg |
+| phase  | 42.6           | 26.6          | 0.62                 | 0, 0                    | 0.0001 dB, 0.002 deg |
+
+The `signoff sim` runs themselves, made at other times, took 345.1 and 132.4 s (gain), 169.4 and 78.3 s
+(sparam), 75.9 and 32.7 s (supply) and 45.5 and 26.6 s (phase). Their figures moved by at most
+0.0002 deg (the RMS phase error, 3.5324 deg before and 3.5326 deg after) and 0.0001 dB. The phase deck
+keeps a fixed part of about 9 s (loading, the first gmin stepping and the reload), so it gains least.
+Single runs of the decks now at other corners took 187.4 s for gain at tt, with 2 fallbacks where the
+deck of commit e2feb0f fell back at 21 of its 128 codes and took 446.9 s (table below), 30.8 s for
+phase at ff_cold with 1 fallback (5 of 15 and 75.9 s before), and 31.9 s for noise at tt (46.6 s
+before), which read a noise figure of 14.93 dB. The pins deck, which is not changed but takes the 13
+new nodesets, took 145.9 s at tt (179.6 s before).
+
+The table below compares the decks before and after the nodesets were introduced, from `signoff sim`
 runs on this machine with up to two ngspice runs at once (gvs_core extracted, 2026-12-24). The largest
 change of any S21 between the two runs is given beside them.
 
