@@ -18,6 +18,18 @@ STATES    = range(16)
 MAX_STEP  = "20p"
 GAIN_CODE = 7
 
+# The operating point is found by gmin stepping, and whether that converges
+# turns on the step ratio: at tt, state 2 failed at code_pins' ratio of 3 and
+# converged at 2, while at ss_cold state 15 failed at 2 (one-off operating
+# points of the 64 states and corners). The ratio moves only the path of the
+# stepping, not the solution, so a state whose operating point fails is run
+# again at the next ratio, and fails the bench only when every ratio has.
+# Each state has a run of its own for that: four states to a run cost 426 s
+# of CPU at tt against 399 s for one state a run.
+GMIN_FACTORS = (3, 2, 5)
+OP_FAILED = re.compile(r"operating point could not be simulated|Transient op|"
+                       r"initial timepoint", re.M)
+
 # A transient operating point leaves the bias nodes unsettled, so it fails the run too.
 ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
                     r"interrupted due to error|Timestep too small|no such command|"
@@ -56,7 +68,7 @@ def state_file(state):
     return f"state_{state:02d}.txt"
 
 
-def deck(states, header, netlist, segments, corner):
+def deck(states, header, netlist, segments, corner, gmin_factor=GMIN_FACTORS[0]):
     """One run of several phase states in turn, each with its own operating point."""
     stop = measure.stop_time(segments) + 2e-12
     control = []
@@ -73,6 +85,7 @@ def deck(states, header, netlist, segments, corner):
         f".include {header}",
         f".include {netlist}",
         *circuit_lines(),
+        f".options gminfactor={gmin_factor:g}",
         "",
         *measure.stimulus(segments),
         "",
@@ -89,14 +102,9 @@ def deck(states, header, netlist, segments, corner):
     ])
 
 
-def split(states, runs):
-    """states dealt into at most runs groups of nearly equal size."""
-    groups = [list(states[index::runs]) for index in range(runs)]
-    return [group for group in groups if group]
-
-
-def simulate(folder):
-    """Problems found in the log, wall seconds and CPU seconds of one run."""
+def run_ngspice(folder):
+    """Problems found in the log, whether its operating point failed, and the wall
+    and CPU seconds of one ngspice run of run.sp."""
     began = time.monotonic()
     with open(folder / "run.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
@@ -108,7 +116,28 @@ def simulate(folder):
     code = os.waitstatus_to_exitcode(status)
     if code:
         problems.append(f"ngspice exit code {code}")
-    return problems, wall, usage.ru_utime + usage.ru_stime
+    return problems, bool(OP_FAILED.search(text)), wall, usage.ru_utime + usage.ru_stime
+
+
+def simulate(folder, write_deck):
+    """Run the deck that write_deck(gmin_factor) gives, at each gmin ratio in turn
+    while its operating point fails.
+
+    Returns the problems of the last run, the gmin ratio that it used, and the
+    wall and CPU seconds of all of them. The log of a failed operating point is
+    kept as run_gminfactorN.log.
+    """
+    wall = cpu = 0.0
+    for factor in GMIN_FACTORS:
+        for stale in folder.glob("state_*.txt"):
+            stale.unlink()
+        (folder / "run.sp").write_text(write_deck(factor))
+        problems, op_failed, run_wall, run_cpu = run_ngspice(folder)
+        wall, cpu = wall + run_wall, cpu + run_cpu
+        if not (problems and op_failed) or factor == GMIN_FACTORS[-1]:
+            break
+        (folder / "run.log").rename(folder / f"run_gminfactor{factor:g}.log")
+    return problems, factor, wall, cpu
 
 
 # ----------------------------------------------------------------------------
@@ -123,35 +152,33 @@ def run_pass(number, offsets, header, netlist, folder, corner, jobs):
     runs = []
     for offset in sorted(set(offsets.values())):
         segments = measure.moved_ladder(offset)
-        states = [state for state, moved in offsets.items() if moved == offset]
-        for group in split(states, jobs):
-            run_folder = folder / f"pass_{number}_run_{len(runs):02d}"
+        for state in [state for state, moved in offsets.items() if moved == offset]:
+            run_folder = folder / f"pass_{number}_state_{state:02d}"
             run_folder.mkdir(parents=True, exist_ok=True)
-            for stale in run_folder.glob("state_*.txt"):
-                stale.unlink()
-            (run_folder / "run.sp").write_text(deck(group, header, netlist, segments, corner))
-            runs.append((run_folder, group, segments))
+            runs.append((run_folder, state, segments))
+
+    def one_run(run):
+        run_folder, state, segments = run
+        return simulate(run_folder, lambda factor: deck([state], header, netlist, segments,
+                                                        corner, factor))
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        outcomes = list(pool.map(simulate, [run[0] for run in runs]))
+        outcomes = list(pool.map(one_run, runs))
 
-    failed = []
-    for (run_folder, group, segments), (problems, wall, cpu) in zip(runs, outcomes):
+    failed, results = [], {}
+    for (run_folder, state, segments), (problems, factor, wall, cpu) in zip(runs, outcomes):
         levels = " ".join(f"{segment.level_dbm:g}" for segment in segments[1:])
-        print(f"run_s {run_folder.name} states {','.join(map(str, group))} levels {levels} "
+        print(f"run_s {run_folder.name} levels {levels} gminfactor {factor:g} "
               f"wall {wall:.1f} cpu {cpu:.1f}")
         if problems:
             failed.append(f"{run_folder.name}: {'; '.join(problems[:3])} "
                           f"(see {run_folder / 'run.log'})")
-    if failed:
-        sys.exit("p1db: simulation failed: " + " | ".join(failed))
-
-    results = {}
-    for run_folder, group, segments in runs:
-        for state in group:
+        else:
             result = measure.measure_state(run_folder / state_file(state), segments)
             results[state] = result | {"segments": segments}
-    return sum(outcome[2] for outcome in outcomes), results
+    if failed:
+        sys.exit("p1db: simulation failed: " + " | ".join(failed))
+    return sum(outcome[3] for outcome in outcomes), results
 
 
 def main():

@@ -24,10 +24,13 @@ STEPS = [(0, 7), (8, 7), (5, 0)]
 
 # Trapezoidal integration at a fixed step h reaches at 2.2 GHz the steady state
 # that the circuit has at tan(pi f h) / (pi h), so the AC reference is read
-# there (2.232 GHz at 30 ps). The (5, 0) step at ss_cold settled in 50.00 ns
-# with a 5 ps step, 50.45 ns at 10 ps, 50.91 ns at 20 ps, 49.09 ns at 30 ps and
-# 37.27 ns at 40 ps, so 30 ps keeps within 1 ns of the reference.
-MAX_STEP = 30e-12
+# there (2.292 GHz at 50 ps). With the tanks' de-Q resistor split about vdd,
+# one-off runs at ss_cold (gvs_core extracted) read the three steps settled in
+# 7.73, 8.64 and 10.00 ns at a 5 ps step, 7.73, 9.55 and 9.55 ns at 30 ps, and
+# 7.73, 10.00 and 10.00 ns at 50 ps, where the window grid is 0.45 ns, with the
+# bias steps within 0.003 mV of the 5 ps run; the transient took 1957, 399 and
+# 303 s of CPU. 50 ps is taken.
+MAX_STEP = 50e-12
 
 # Held at (0, 7) at ss_cold, the carrier read 0.175 dB below AC at -30 dBm,
 # 0.002 dB at -50 dBm and 0.0002 dB at -70 dBm.

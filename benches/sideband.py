@@ -17,9 +17,12 @@ LOAD_HIGH     = 1e-9
 STROBE_PERIOD = 100e-9      # 10 MHz reload of the held code
 
 # The first load is a real change from the reset code, so the window opens
-# only once the carrier has settled after it, which took under 10 ns at
-# ss_cold in the settle bench.
-LEAD_IN       = 18.5e-9
+# only once the carrier has settled after it: 10.00 ns at most, at ss_cold, in
+# the settle bench, and the window opens 2 ns after that. In 220 ns runs at
+# 60 ps (xmu=0.45, gvs_core extracted) of states 6, 0 and 7 at ss_cold and 6 at
+# ff_cold, windows opened at 10, 12, 14, 16 and 20 ns read within 0.25 dB of
+# each other, first and second window alike.
+LEAD_IN       = 12e-9
 WINDOW_START  = FIRST_LOAD + LEAD_IN
 STOP          = WINDOW_START + sideband.PERIOD + 0.1e-9
 SECOND_STOP   = WINDOW_START + 2 * sideband.PERIOD + 0.1e-9
@@ -33,21 +36,68 @@ GAIN_CODE    = 7
 # as sideband. State 6 at ss_cold (one-off runs, gvs_core extracted, window at
 # 20 ns) read -40.28 dBc at a 5 ps step with either edge, and -38.83 at 50 ps
 # with PWL edges against -39.94 at 50 ps and -39.74 at 60 ps with tanh edges.
-# State 0 at ss_cold read -40.99 at 5 ps, -40.68 at 50 ps and -40.43 at 60 ps,
-# and state 6 at ff_cold -42.67, -42.32 and -42.12, so 60 ps errs on the safe
-# side by 0.54 to 0.56 dB. At 70 ps the two windows of state 6 differed by
-# 0.93 dB.
+# At 60 ps plain trapezoidal integration left state 3 at ss_cold 1.90 dB apart
+# in its two windows, so the step mixes in a little backward Euler (xmu=0.45):
+# states 3, 6, 7 and 0 at ss_cold and 6 at ff_cold then read 0.5 to 1.0 dB
+# above their 5 ps runs, on the safe side, with the windows within 0.16 dB.
+# At 70 ps the windows of state 7 were 0.43 dB apart (doc/failures, note on
+# the sideband windows at a 60 ps step).
 MAX_STEP = 60e-12
+OPTIONS  = "xmu=0.45"
 
 
-def state_deck(phase, header, netlist, stop=STOP):
+CODE_BITS = 4
+
+
+def held_phase_sources(text):
+    """The input sources with each phase pin driven from a bit source that alter sets.
+
+    The pins are held at phase 0 by input_sources; here each drive follows a
+    V source vphN_bit, 0 or 1, so one ngspice session runs state after state
+    without parsing the circuit again.
+    """
+    lines = text.splitlines()
+    for bit in range(CODE_BITS):
+        held = f"Bph{bit}_drive ph{bit}_drive 0 V = 0"
+        if held not in lines:
+            raise RuntimeError(f"no held source for ph{bit} in the input sources")
+        lines[lines.index(held)] = (f"Bph{bit}_drive ph{bit}_drive 0 V = {{vdd}}*v(ph{bit}_bit)\n"
+                                    f"Vph{bit}_bit ph{bit}_bit 0 dc 0")
+    return "\n".join(lines)
+
+
+def output_name(phase, stop):
+    return f"sideband{phase}.txt" if stop == STOP else f"sideband{phase}_second.txt"
+
+
+def session_deck(phases, header, netlist, stop=STOP):
+    """One ngspice session that runs the given phase states in turn, each from its own
+    operating point, and writes each state's output to output_name()."""
     rises = [FIRST_LOAD + index * STROBE_PERIOD
              for index in range(int((stop - FIRST_LOAD) // STROBE_PERIOD) + 1)]
-    sources = tr.input_sources(RESET_RELEASE, rises, LOAD_HIGH, [(0.0, phase, GAIN_CODE)],
-                               shape="tanh")
-    return tr.transient_deck(f"sideband phase {phase}", header, netlist, sources, stop,
-                             f"sideband{phase}.txt", ["time", "v(rf_out)"], ripple=RIPPLE,
-                             max_step=MAX_STEP)
+    sources = held_phase_sources(tr.input_sources(RESET_RELEASE, rises, LOAD_HIGH,
+                                                  [(0.0, 0, GAIN_CODE)], shape="tanh"))
+    deck = tr.transient_deck(f"sideband phases {' '.join(map(str, phases))}", header, netlist,
+                             sources, stop, "OUTPUT", ["time", "v(rf_out)"], ripple=RIPPLE,
+                             max_step=MAX_STEP, options=OPTIONS)
+    run = f"tran 10p {stop:.12g} 0 {MAX_STEP:.6g}\nwrdata OUTPUT v(rf_out)\n"
+    if deck.count(run) != 1:
+        raise RuntimeError("the transient deck's run lines were not found")
+    blocks = []
+    for index, phase in enumerate(phases):
+        if not 0 <= phase < 2 ** CODE_BITS:
+            raise ValueError(f"phase state {phase} is out of range")
+        lines = ["destroy all"] if index else []
+        lines += [f"alter vph{bit}_bit dc = {(phase >> bit) & 1}"
+                  for bit in reversed(range(CODE_BITS))]
+        blocks.append("\n".join(lines) + "\n" + run.replace("OUTPUT", output_name(phase, stop)))
+    return deck.replace(run, "".join(blocks))
+
+
+def sessions(phases, jobs):
+    """phases dealt into at most jobs sessions of nearly equal size."""
+    groups = [list(phases[index::jobs]) for index in range(jobs)]
+    return [group for group in groups if group]
 
 
 def main():
@@ -57,25 +107,24 @@ def main():
         raise RuntimeError(f"no subcircuit for {', '.join(missing)}; list them in the bench's cell")
     jobs = tr.parallel_jobs()
 
-    # 16 states, one window each
-    decks = {f"sideband{phase}": state_deck(phase, header, netlist)
-             for phase in range(PHASE_STATES)}
+    # 16 states, one window each, in sessions of several states
+    decks = {f"sideband_session{index}": session_deck(group, header, netlist)
+             for index, group in enumerate(sessions(list(range(PHASE_STATES)), jobs))}
     times = tr.run_decks(decks, folder, jobs)
 
     values = []
     print("# state sideband_dbc side")
     for phase in range(PHASE_STATES):
-        dbc, side = sideband.state_sideband(folder / f"sideband{phase}.txt", WINDOW_START)
+        dbc, side = sideband.state_sideband(folder / output_name(phase, STOP), WINDOW_START)
         values.append(dbc)
         print(f"state {phase} {dbc:.2f} {side:+d}")
     worst, worst_phase = sideband.worst_state(values)
 
     # Worst state again, over two windows
-    name = f"sideband{worst_phase}_second"
-    deck = state_deck(worst_phase, header, netlist, SECOND_STOP)
-    deck = deck.replace(f"sideband{worst_phase}.txt", f"{name}.txt")
-    times.update(tr.run_decks({name: deck}, folder, 1))
-    first, second, change = sideband.window_change(folder / f"{name}.txt", WINDOW_START)
+    deck = session_deck([worst_phase], header, netlist, SECOND_STOP)
+    times.update(tr.run_decks({f"sideband{worst_phase}_second": deck}, folder, 1))
+    first, second, change = sideband.window_change(
+        folder / output_name(worst_phase, SECOND_STOP), WINDOW_START)
     print(f"# state {worst_phase}: first window {first:.2f} dBc, second {second:.2f} dBc")
 
     for run, (wall, cpu) in times.items():

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from gvs import measure as gm
+from gvs import settle as st
 from gvs import tran as tr
 from gvs.post import walk
 from gvs.usage import cpu_seconds
@@ -19,7 +20,21 @@ LOAD_PERIOD   = 7e-9
 LOAD_HIGH     = 1e-9
 CODE_DELAY    = 1.5e-9      # next codes change this long after a rising edge
 SETTLE        = 3e-9        # window start after the rising edge
-WINDOW        = 8 / tr.CARRIER_HZ
+
+# Step. One-off runs at ss_cold (gvs_core extracted, drive moved as below) read
+# the least tail voltage of the step at 0.2049, 0.2051, 0.2050 and 0.2048 V,
+# the release ratio at 1.633, 1.631, 1.630 and 1.629, and all 17 states landed,
+# at 5, 20, 30 and 40 ps, in 1094, 345, 248 and 276 s of CPU; 40 ps cut more
+# steps at the edges. 30 ps is taken.
+MAX_STEP = 30e-12
+
+# Trapezoidal integration at a fixed step reads the circuit at the bilinear
+# image of the drive frequency, so the source is moved to the frequency whose
+# image is 2.2 GHz. The states' phasors then stand for the circuit at 2.2 GHz
+# whatever the step.
+DRIVE_HZ       = st.prewarped_hz(tr.CARRIER_HZ, MAX_STEP)
+WINDOW_CYCLES  = 8
+WINDOW         = WINDOW_CYCLES / DRIVE_HZ
 
 # Walk: 16 phase codes at gain code 7, then gain code 0 at phase 15
 STATES      = [(phase, 7) for phase in range(16)] + [(15, 0)]
@@ -77,11 +92,22 @@ def chunk_deck(name, loads, header, netlist, vectors):
     changes += [(rise + CODE_DELAY, phase, gain) for rise, (phase, gain, _) in zip(rises, loads[1:])]
     sources = tr.input_sources(RESET_RELEASE, rises, highs, changes)
     stop = rises[-1] + settle_time(loads[-1][2]) + WINDOW + 0.1e-9
-    return tr.transient_deck(f"walk {name}", header, netlist, sources, stop, f"{name}.txt", vectors)
+    return tr.transient_deck(f"walk {name}", header, netlist, sources, stop, f"{name}.txt", vectors,
+                             max_step=MAX_STEP, carrier_hz=DRIVE_HZ)
 
 
 def settle_time(role):
     return HOLD_SETTLE if role == "hold" else SETTLE
+
+
+def window_phasor(time, values, start):
+    """Output phasor over the window from start, and the share of it taken at MAX_STEP.
+
+    The window is resampled onto a uniform grid, because a single-bin DFT of
+    the simulator's own points moves with their spacing.
+    """
+    phasor = gm.resampled_bin(time, values, DRIVE_HZ, start, WINDOW_CYCLES)
+    return phasor, st.uniform_fraction(time, start, start + WINDOW, MAX_STEP)
 
 
 def step_codes(loads):
@@ -132,6 +158,7 @@ def main():
     # Phasor and power of every load, extremes and timing of the two changes
     phasors = [None] * len(STATES)
     powers = [None] * len(STATES)
+    uniform = {}
     changes = {}
     hold_phasor = None
     for name, loads in plans.items():
@@ -140,8 +167,7 @@ def main():
         for rise, (_, _, role) in zip(load_times(len(loads)), loads):
             start = rise + settle_time(role)
             if isinstance(role, int):
-                phasors[role] = gm.dft_bin(time, data["v(rf_out)"], tr.CARRIER_HZ,
-                                           start, start + WINDOW)
+                phasors[role], uniform[role] = window_phasor(time, data["v(rf_out)"], start)
                 powers[role] = walk.supply_power_mw(time, data["i(vsupply)"], vdd,
                                                     start, start + WINDOW)
             elif role == "reference":
@@ -157,8 +183,7 @@ def main():
                     [data[vector] for vector in probes[name]["outgoing"]], vdd, edge)
                 changes[role] = (*extremes, *timing)
                 if role == "hold":
-                    hold_phasor = gm.dft_bin(time, data["v(rf_out)"], tr.CARRIER_HZ,
-                                             start, start + WINDOW)
+                    hold_phasor, uniform[role] = window_phasor(time, data["v(rf_out)"], start)
     if None in phasors or hold_phasor is None or set(changes) != {"step", "hold"}:
         raise RuntimeError("a state or a change was not simulated")
     hold_phase, hold_gain = walk.phasor_offset(hold_phasor, phasors[HOLD_TO])
@@ -167,17 +192,20 @@ def main():
 
     # Report
     errors, gains, landed = walk.classify_walk(phasors, tr.RF_EMF)
-    print("# state phase_error_deg gain_db power_mw landed")
+    print(f"# step {1e12 * MAX_STEP:g} ps, drive {DRIVE_HZ / 1e9:.6f} GHz read as "
+          f"{st.bilinear_hz(DRIVE_HZ, MAX_STEP) / 1e9:.6f} GHz")
+    print("# state phase_error_deg gain_db power_mw landed uniform")
     for index in range(len(STATES)):
-        print(f"state {index} {errors[index]:.3f} {gains[index]:.3f} "
-              f"{powers[index]:.3f} {int(landed[index])}")
+        print(f"state {index} {errors[index]:.3f} {gains[index]:.4f} "
+              f"{powers[index]:.3f} {int(landed[index])} {uniform[index]:.3f}")
     print("# change tail_min_v tank_cm_mv arrive_ns release_ns release_ratio")
     for role, label in (("step", f"{STEP_FROM}_to_{STEP_TO}"),
                         ("hold", f"{HOLD_FROM}_to_{HOLD_TO}_load_high")):
         tail, common, arrive, release, ratio = changes[role]
         print(f"change {label} {tail:.4f} {common:.2f} {1e9 * arrive:.3f} "
               f"{1e9 * release:.3f} {ratio:.2f}")
-    print(f"hold_offset {hold_phase:.2f} deg {hold_gain:.3f} dB from state {HOLD_TO}")
+    print(f"hold_offset {hold_phase:.3f} deg {hold_gain:.4f} dB from state {HOLD_TO}, "
+          f"uniform {uniform['hold']:.3f}")
     for name, (wall, cpu) in times.items():
         print(f"run_s {name} wall {wall:.1f} cpu {cpu:.1f}")
     largest, _ = gm.worst(powers, "max")

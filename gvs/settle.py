@@ -33,6 +33,17 @@ def bilinear_hz(freq, step):
     return math.tan(angle) / (math.pi * step)
 
 
+def prewarped_hz(freq, step):
+    """Drive frequency at which a trapezoidal transient reads the circuit at freq.
+
+    This is the inverse of bilinear_hz, so a source at this frequency gives,
+    once settled, the continuous response at freq.
+    """
+    freq = gm._positive("freq", freq)
+    step = gm._positive("step", step)
+    return math.atan(math.pi * freq * step) / (math.pi * step)
+
+
 # ----------------------------------------------------------------------------
 # Carrier over windows of whole periods
 # ----------------------------------------------------------------------------

@@ -188,8 +188,17 @@ def input_sources(reset_release, loads, load_high, code_changes, shape="pwl"):
 # ----------------------------------------------------------------------------
 
 def transient_deck(title, header, netlist, sources, stop, output, vectors, ripple=0.0,
-                    max_step=MAX_STEP, rf_emf=RF_EMF):
-    """Deck of the whole circuit that writes vectors to output with wrdata."""
+                    max_step=MAX_STEP, rf_emf=RF_EMF, options="", carrier_hz=None):
+    """Deck of the whole circuit that writes vectors to output with wrdata.
+
+    options are added to the deck's own .options line, and carrier_hz, where
+    given, moves the RF source off the bench's 2.2 GHz.
+    """
+    drive = ""
+    if carrier_hz is not None:
+        if not carrier_hz > 0.0:
+            raise ValueError(f"carrier_hz must be positive, got {carrier_hz!r}")
+        drive = f"alter @vsource[sin] = [ 0 {rf_emf:.9g} {carrier_hz:.12g} ]\n"
     includes = "\n".join(f".include {ROOT / relative}" for relative in INCLUDES[:-1])
     saves = " ".join(vectors[1:] if vectors[0] == "time" else vectors)
     return f"""* {title}
@@ -205,7 +214,7 @@ def transient_deck(title, header, netlist, sources, stop, output, vectors, rippl
 * Trapezoidal integration is used because gear damps the tanks at a 20 ps step,
 * costing 0.8 dB and 18 deg at the output against a 5 ps reference (trap 0.1 dB
 * and 5 deg). KLU and reltol=1e-3 shorten the runs by a quarter to a half.
-.options klu method=trap reltol=1e-3
+.options klu method=trap reltol=1e-3{" " + options.strip() if options.strip() else ""}
 
 .save {saves}
 
@@ -215,7 +224,7 @@ set num_threads=1
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-tran 10p {stop:.12g} 0 {max_step:.6g}
+{drive}tran 10p {stop:.12g} 0 {max_step:.6g}
 wrdata {output} {saves}
 .endc
 .end

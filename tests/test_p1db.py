@@ -292,13 +292,6 @@ def test_code_lines_out_of_range_fails():
         p1db_run.code_lines(0, 8)
 
 
-def test_split_deals_every_state_once():
-    groups = p1db_run.split(list(range(16)), 4)
-    assert groups[0] == [0, 4, 8, 12]
-    assert sorted(state for group in groups for state in group) == list(range(16))
-    assert p1db_run.split([3, 9], 4) == [[3], [9]]
-
-
 def test_deck_runs_each_state_in_turn():
     text = p1db_run.deck([2, 7], Path("header.spice"), Path("cells.spice"), p1db.ladder(), "tt")
     control = text[text.index(".control"):]
@@ -307,3 +300,45 @@ def test_deck_runs_each_state_in_turn():
     first, second = control.index("state_02.txt"), control.index("state_07.txt")
     assert first < control.index("destroy all") < second
     assert control.index("alter vbit_ph0 dc = 1", first) < second
+
+
+def test_deck_sets_gmin_factor():
+    text = p1db_run.deck([2], Path("header.spice"), Path("cells.spice"), p1db.ladder(), "tt", 2)
+    assert ".options gminfactor=2\n" in text
+    assert ".options gminfactor=3\n" in p1db_run.deck([2], Path("h"), Path("c"), p1db.ladder(), "tt")
+
+
+def fake_runs(monkeypatch, outcomes):
+    """run_ngspice replaced by the given (problems, op_failed) in turn; returns the decks run."""
+    decks = []
+
+    def run(folder):
+        decks.append((folder / "run.sp").read_text())
+        (folder / "run.log").write_text("log\n")
+        problems, op_failed = outcomes[len(decks) - 1]
+        return problems, op_failed, 1.0, 2.0
+
+    monkeypatch.setattr(p1db_run, "run_ngspice", run)
+    return decks
+
+
+def test_simulate_reruns_failed_operating_point(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, [(["Transient op"], True), ([], False)])
+    problems, factor, wall, cpu = p1db_run.simulate(tmp_path, lambda f: f"factor {f}")
+    assert (problems, factor, wall, cpu) == ([], 2, 2.0, 4.0)
+    assert decks == ["factor 3", "factor 2"]
+    assert (tmp_path / "run_gminfactor3.log").is_file()
+
+
+def test_simulate_other_failure_is_not_rerun(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, [(["Timestep too small"], False)])
+    problems, factor, _, _ = p1db_run.simulate(tmp_path, lambda f: f"factor {f}")
+    assert problems == ["Timestep too small"] and factor == 3 and len(decks) == 1
+
+
+def test_simulate_every_factor_failing_fails(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, [(["Transient op"], True)] * 3)
+    problems, factor, _, cpu = p1db_run.simulate(tmp_path, lambda f: f"factor {f}")
+    assert problems == ["Transient op"] and factor == 5 and cpu == 6.0
+    assert decks == ["factor 3", "factor 2", "factor 5"]
+    assert (tmp_path / "run.log").is_file()

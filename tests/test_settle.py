@@ -92,6 +92,19 @@ def test_bilinear_hz_known_answers():
         settle.bilinear_hz(2.2e9, -20e-12)
 
 
+def test_prewarped_hz_inverts_the_bilinear_map():
+    assert settle.prewarped_hz(2.2e9, 40e-12) == pytest.approx(2.146389e9, rel=1e-6)
+    assert settle.prewarped_hz(2.2e9, 20e-12) == pytest.approx(2.186146e9, rel=1e-6)
+    for step in (5e-12, 30e-12, 50e-12):
+        drive = settle.prewarped_hz(2.2e9, step)
+        assert drive < 2.2e9
+        assert settle.bilinear_hz(drive, step) == pytest.approx(2.2e9, rel=1e-12)
+    with pytest.raises(ValueError, match="positive"):
+        settle.prewarped_hz(2.2e9, 0.0)
+    with pytest.raises(ValueError, match="positive"):
+        settle.prewarped_hz(-2.2e9, 20e-12)
+
+
 def trapezoidal_tank(step, stop, freq=CARRIER):
     """Voltage of a parallel RLC driven by a cosine current, integrated as ngspice's trap does."""
     resistance, inductance = 300.0, 1e-9
@@ -125,6 +138,17 @@ def test_trapezoidal_transient_lands_on_the_warped_frequency():
     gain, phase = settle.deviations([phasor], warped)
     assert abs(gain[0]) < 0.003 and abs(phase[0]) < 0.05
     gain, phase = settle.deviations([phasor], plain)
+    assert abs(gain[0]) > 0.3 and abs(phase[0]) > 5.0
+
+
+def test_prewarped_drive_lands_on_the_carrier():
+    step = 40e-12
+    drive = settle.prewarped_hz(CARRIER, step)
+    t, v, response = trapezoidal_tank(step, 30e-9, freq=drive)
+    phasor = gm.resampled_bin(t, v, drive, 24e-9, 11)
+    gain, phase = settle.deviations([phasor], response(CARRIER))
+    assert abs(gain[0]) < 0.003 and abs(phase[0]) < 0.05
+    gain, phase = settle.deviations([phasor], response(drive))
     assert abs(gain[0]) > 0.3 and abs(phase[0]) > 5.0
 
 
@@ -282,10 +306,10 @@ def test_bench_drive_and_decks():
     assert settle_run.emf_peak(-50.0) == pytest.approx(2e-3, rel=1e-9)
     assert settle_run.emf_peak(-30.0) == pytest.approx(tr.RF_EMF, rel=1e-9)
     deck = settle_run.settle_deck(Path("/h.spice"), Path("/n.spice"))
-    assert "rf_emf=0.002" in deck and "tran 10p 4.515e-07 0 3e-11" in deck
+    assert "rf_emf=0.002" in deck and "tran 10p 4.515e-07 0 5e-11" in deck
     assert "v(xdut.xrf.vbv)" in deck
     held = settle_run.reference_deck(Path("/h.spice"), Path("/n.spice"))
-    assert "ac lin 1 2232079237" in held
+    assert "ac lin 1 2291972211" in held
     assert held.index("code_pins.spice") < held.index(tr.NO_SHUNT)
     assert "Xbuf_" not in held and "dc 0 ac 1 sin(" in held
 

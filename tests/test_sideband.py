@@ -159,20 +159,47 @@ def load_edges(deck):
 
 
 def test_second_window_deck_reloads_through_both_windows():
-    deck = sideband_run.state_deck(3, "/header.spice", "/cells.spice", sideband_run.SECOND_STOP)
+    deck = sideband_run.session_deck([3], "/header.spice", "/cells.spice", sideband_run.SECOND_STOP)
     rises = [when for sign, when in load_edges(deck) if sign == "+"]
     assert rises == pytest.approx([1.55e-9, 101.55e-9, 201.55e-9])
     assert sideband_run.WINDOW_START + 2 * sideband.PERIOD < sideband_run.SECOND_STOP
+    assert "wrdata sideband3_second.txt v(rf_out)" in deck
 
 
-def test_state_deck_reloads_held_code():
-    deck = sideband_run.state_deck(6, "/header.spice", "/cells.spice")
+def test_session_deck_reloads_held_code():
+    deck = sideband_run.session_deck([6], "/header.spice", "/cells.spice")
     edges = load_edges(deck)
     assert [sign for sign, _ in edges] == ["+", "-", "+", "-"]
     assert [when for _, when in edges] == pytest.approx([1.55e-9, 2.55e-9, 101.55e-9, 102.55e-9])
-    lines = {line.split()[0]: line for line in deck.splitlines() if line.startswith("B")}
-    assert lines["Bph3_drive"].endswith(" 0")
-    assert lines["Bph2_drive"].endswith("{vdd}")
-    assert lines["Bph1_drive"].endswith("{vdd}")
-    assert lines["Bph0_drive"].endswith(" 0")
+    lines = {line.split()[0]: line for line in deck.splitlines() if line[:1] in ("B", "V")}
+    for bit in range(4):
+        assert lines[f"Bph{bit}_drive"].endswith(f"V = {{vdd}}*v(ph{bit}_bit)")
+        assert lines[f"Vph{bit}_bit"] == f"Vph{bit}_bit ph{bit}_bit 0 dc 0"
+    assert lines["Bg2_drive"].endswith("{vdd}")
+    control = deck[deck.index(".control"):]
+    assert control.index("alter vph3_bit dc = 0") < control.index("tran ")
+    for bit, value in ((2, 1), (1, 1), (0, 0)):
+        assert f"alter vph{bit}_bit dc = {value}" in control
     assert ".param ripple=0.01 rf_emf=0.02" in deck
+    assert ".options klu method=trap reltol=1e-3 xmu=0.45\n" in deck
+
+
+def test_session_deck_runs_states_in_turn():
+    deck = sideband_run.session_deck([2, 13], "/header.spice", "/cells.spice")
+    control = deck[deck.index(".control"):]
+    assert control.count("tran 10p ") == 2 and control.count("destroy all") == 1
+    first, second = control.index("sideband2.txt"), control.index("sideband13.txt")
+    assert first < control.index("destroy all") < second
+    tail = control[control.index("destroy all"):second]
+    assert [line for line in tail.splitlines() if line.startswith("alter")] == [
+        "alter vph3_bit dc = 1", "alter vph2_bit dc = 1", "alter vph1_bit dc = 0",
+        "alter vph0_bit dc = 1"]
+    with pytest.raises(ValueError, match="out of range"):
+        sideband_run.session_deck([16], "/header.spice", "/cells.spice")
+
+
+def test_sessions_deal_every_state_once():
+    groups = sideband_run.sessions(list(range(16)), 4)
+    assert groups[1] == [1, 5, 9, 13]
+    assert sorted(state for group in groups for state in group) == list(range(16))
+    assert sideband_run.sessions([4], 3) == [[4]]

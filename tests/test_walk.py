@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from benches import walk as walk_run
+from gvs import settle
 from gvs import tran as tr
 from gvs.post import walk
 
@@ -223,7 +224,61 @@ def test_chunks_reach_every_state_from_its_neighbour():
 def test_walk_windows_sit_between_strobes():
     assert walk_run.LOAD_HIGH < walk_run.CODE_DELAY < walk_run.SETTLE
     assert walk_run.SETTLE + walk_run.WINDOW < walk_run.LOAD_PERIOD
-    assert walk_run.WINDOW * tr.CARRIER_HZ == pytest.approx(8.0)
+    assert walk_run.WINDOW * walk_run.DRIVE_HZ == pytest.approx(8.0)
+    image = settle.bilinear_hz(walk_run.DRIVE_HZ, walk_run.MAX_STEP)
+    assert image == pytest.approx(tr.CARRIER_HZ, rel=1e-12)
+
+
+def test_walk_deck_moves_the_drive():
+    deck = walk_run.chunk_deck("walk0", walk_run.chunks()["walk0"], Path("/h.spice"),
+                               Path("/n.spice"), ["time", "v(rf_out)"])
+    alter = f"alter @vsource[sin] = [ 0 0.02 {walk_run.DRIVE_HZ:.12g} ]"
+    assert alter in deck
+    assert deck.index(alter) < deck.index("\ntran ")
+    assert f" 0 {walk_run.MAX_STEP:.6g}\n" in deck
+
+
+def test_transient_deck_keeps_the_bench_drive_by_default():
+    plain = tr.transient_deck("t", Path("/h"), Path("/n"), "", 1e-9, "o.txt", ["time", "v(a)"])
+    assert "alter @vsource" not in plain
+    assert ".options klu method=trap reltol=1e-3\n" in plain
+    moved = tr.transient_deck("t", Path("/h"), Path("/n"), "", 1e-9, "o.txt", ["time", "v(a)"],
+                              carrier_hz=2.1e9, options="trtol=70")
+    assert "alter @vsource[sin] = [ 0 0.02 2100000000 ]" in moved
+    assert ".options klu method=trap reltol=1e-3 trtol=70\n" in moved
+    with pytest.raises(ValueError, match="positive"):
+        tr.transient_deck("t", Path("/h"), Path("/n"), "", 1e-9, "o.txt", ["time"],
+                          carrier_hz=0.0)
+
+
+def test_window_phasor_known_answer():
+    step = walk_run.MAX_STEP
+    t = np.arange(0.0, 12e-9, step)
+    v = 0.15 * np.cos(2 * math.pi * walk_run.DRIVE_HZ * t - math.radians(70.0)) + 0.6
+    phasor, uniform = walk_run.window_phasor(t, v, 4e-9)
+    assert abs(phasor) == pytest.approx(0.15, rel=1e-3)
+    assert math.degrees(np.angle(phasor)) == pytest.approx(-70.0, abs=0.02)
+    assert uniform == 1.0
+
+    # steps cut in half over part of the window
+    uneven = np.sort(np.concatenate((t, t[(t > 5e-9) & (t < 6e-9)] + 0.5 * step)))
+    v = 0.15 * np.cos(2 * math.pi * walk_run.DRIVE_HZ * uneven - math.radians(70.0))
+    phasor, uniform = walk_run.window_phasor(uneven, v, 4e-9)
+    assert abs(phasor) == pytest.approx(0.15, rel=1e-3)
+    assert 0.0 < uniform < 1.0
+
+
+def test_window_phasor_rejects_bad_data():
+    t = np.arange(0.0, 12e-9, walk_run.MAX_STEP)
+    v = np.cos(2 * math.pi * walk_run.DRIVE_HZ * t)
+    with pytest.raises(ValueError, match="outside"):
+        walk_run.window_phasor(t, v, 10e-9)
+    garbled = v.copy()
+    garbled[300] = np.nan
+    with pytest.raises(ValueError):
+        walk_run.window_phasor(t, garbled, 4e-9)
+    with pytest.raises(ValueError, match="length"):
+        walk_run.window_phasor(t, v[:-1], 4e-9)
 
 
 def test_pwl_ramps_at_each_change():
