@@ -17,11 +17,11 @@ LOAD_HIGH     = 1e-9
 STROBE_PERIOD = 100e-9      # 10 MHz reload of the held code
 
 # The first load is a real change from the reset code, so the window opens
-# only once the carrier has settled after it: 10.00 ns at most, at ss_cold, in
-# the settle bench, and the window opens 2 ns after that. In 220 ns runs at
-# 60 ps (xmu=0.45, gvs_core extracted) of states 6, 0 and 7 at ss_cold and 6 at
-# ff_cold, windows opened at 10, 12, 14, 16 and 20 ns read within 0.25 dB of
-# each other, first and second window alike.
+# only once the carrier has settled after it: 10.45 ns at most, at ss_hot, in
+# the settle bench (CI run of commit 19e76d8), and the window opens 12 ns after
+# the load. In 220 ns runs at 60 ps (xmu=0.45, gvs_core extracted) of states
+# 6, 0 and 7 at ss_cold and 6 at ff_cold, windows opened at 10, 12, 14, 16 and
+# 20 ns read within 0.25 dB of each other, first and second window alike.
 LEAD_IN       = 12e-9
 WINDOW_START  = FIRST_LOAD + LEAD_IN
 STOP          = WINDOW_START + sideband.PERIOD + 0.1e-9

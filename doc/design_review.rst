@@ -210,7 +210,8 @@ called a block bench.
        core would remove it (listed in signoff/pending). The same step set the tank's common mode
        ringing near 2.47 GHz with a Q near 70, because its de-Q resistor sat from side to side, so
        that resistor is now split in two halves about vdd (doc/failures, note on the common mode of
-       the VM tank). The sideband window opens 18.5 ns after the first load.
+       the VM tank). The sideband window opens 12 ns after the first load, after the longest
+       settling that the settle bench reads (10.45 ns at ss_hot in the CI run of commit 19e76d8).
      - settle loads (0, 7), (8, 7) and (5, 0) after reset, each for 150 ns, and prints the longest
        time until the carrier stays within 1 deg and 0.1 dB of the final code's AC state (row
        settle_time, at most 100 ns) and the lasting step of nbias, vbv and vbg, at every corner.
@@ -241,7 +242,10 @@ called a block bench.
      - The AC benches start each code from nodesets of an earlier operating point, pins reads its
        three inductances from one analysis per state, p1db brackets the compression point with a
        reference and two levels, and the transients take the largest maximum step that a recorded
-       comparison with a 5 ps reference allows. The biases settle within 10 ns of a load edge, so the
-       sideband window opens after a short lead-in.
+       comparison with a 5 ps reference allows: 60 ps for the sideband, with a little backward Euler
+       mixed into the trapezoidal rule (xmu=0.45) so that its two windows agree, 50 ps for settle,
+       30 ps for the walk, whose drive is moved so that the step's frequency warping lands on
+       2.2 GHz, and 20 ps for p1db. The biases settle within 10 ns of a load edge, so the sideband
+       window opens 12 ns after it.
      - .ci/run prints its core-minutes and wall time at the end, every bench prints its CPU time
        (cpu_s), and the README records both figures of the last run.

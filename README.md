@@ -28,16 +28,15 @@ The block diagram is shown below.
 
 ## 1 Results
 
-The last CI run (`.ci/run` in a fresh clone of commit f36b0bd on 8 cores with an empty HOME,
-2026-12-23) took 2695 s (44.9 minutes) of wall time and passed. It simulated gvs_core from its extracted layout and
-the other blocks from their schematics. signoff/core.toml ended SIGNOFF PASS, and signoff/gvs.toml ended
-SIGNOFF OPEN: the rows that failed (supply coupling and VM compression) are listed in signoff/pending
-with their attempts and best figures, together with the stretch rows, one design review check and the
-crossing corners' misses. Only SIGNOFF PASS is signed off. The run before it, of commit 1907cba (the
-same circuits with the p1db ladder to -14 dBm and the model's fault aimed at the lowest S21), took
-3630 s. A later run of commit 151449e (the same circuits and benches; the commits between change
-documents, plots and the text of one deck generator) took 2693 s (44.9 minutes), passed and ended
-with the same verdicts.
+The last CI run (`.ci/run` in a fresh clone of commit 19e76d8 on this 8-core machine with an empty
+HOME, 2026-12-24) passed in 26.4 minutes of wall time and used 192.7 core-minutes of CPU (user and
+system time of the whole run, which .ci/run prints on its last line), against the budget of 240
+core-minutes and 30 minutes on 8 cores. It simulated gvs_core from its extracted layout and the other
+blocks from their schematics. signoff/core.toml ended SIGNOFF PASS, and signoff/gvs.toml ended SIGNOFF
+OPEN: the rows that failed (supply coupling and VM compression) are listed in signoff/pending with their
+attempts and best figures, together with the stretch rows, the design review findings not yet built
+and the crossing corners' misses. Only SIGNOFF PASS is signed off. Every bench prints its CPU time, and
+the datasheet (section 10) gives it bench by bench for that run.
 
 Figures at tt from that run are listed below. Extracted means the whole circuit with gvs_core
 extracted, and model the behavioural model fitted at the same corner.
@@ -46,27 +45,33 @@ extracted, and model the behavioural model fitted at the same corner.
 |-------------------------------------|---------------|----------------|----------|-----------|
 | RMS phase error, 2.2 GHz            | 5 deg max     | 0.72 deg       | phase    | extracted |
 | RMS gain error, 2.2 GHz             | 1 dB max      | 0.14 dB        | phase    | extracted |
-| Lowest S21, 2.0 to 2.3 GHz          | 4 dB min      | 8.65 dB        | sparam   | extracted |
+| Lowest S21, 2.0 to 2.3 GHz          | 4 dB min      | 8.71 dB        | sparam   | extracted |
 | Gain control range                  | 15 dB min     | 18.3 dB        | gain     | extracted |
 | Phase drift across the gain codes   | 5 deg max     | 0.77 deg       | gain     | extracted |
 | States landed in the walk           | 17 min        | 17             | walk     | extracted |
-| Supply power                        | 40 mW max     | 34.7 mW        | walk     | extracted |
-| Sideband at 20 MHz offset           | -36 dBc max   | -40.8 dBc      | sideband | extracted |
-| Model against transistors           | 1 deg max     | 0.0006 deg     | model    | model     |
+| Supply power                        | 40 mW max     | 35.2 mW        | walk     | extracted |
+| Sideband at 20 MHz offset           | -36 dBc max   | -41.1 dBc      | sideband | extracted |
+| Model against transistors           | 1 deg max     | 0.0012 deg     | model    | model     |
 | Decoder bench failures, code pairs  | 0 max, 128 min | 0, 128        | logic    | RTL and netlist |
 | Unknown outputs after reset         | 0 max         | 0              | reset    | RTL and netlist |
 | Route violations, setup and hold slack | 0, 0 ns min, 0 ns min | 0, 5.91 ns, 0.47 ns | flow | routed decoder |
-| Input P1dB (stretch)                | -20 dBm min   | -21.7 dBm      | p1db     | extracted |
+| Settling after a load (own row)     | 100 ns max    | 9.09 ns        | settle   | extracted |
+| Sideband, change between two windows (own row) | 0.5 dB max | 0.12 dB | sideband | extracted |
+| RMS phase error with 0.1 to 1 nH in each pin (own row) | 5 deg max | 1.02 deg | pins | extracted |
+| Input P1dB (stretch)                | -20 dBm min   | -21.2 dBm      | p1db     | extracted |
 | Noise figure (stretch)              | 12 dB max     | 14.9 dB        | noise    | extracted |
 
 Over the four corners they read: RMS phase error 0.72 to 4.43 deg (32 mismatch samples at tt 0.67
-to 0.88 deg, and the model's 200 draws 0.78 deg on average), lowest S21 5.00 dB (ss_hot), phase drift
-0.15 to 0.77 deg, gain range at least 18.1 dB, largest gain-step error 0.44 dB, sideband -42.0 to
--37.3 dBc (ss_cold), S11 and S22 at most -12.8 and -10.7 dB, mu at least 1.17, least Vds margin 53.6 mV
-(ss_hot), and the model within 0.15 deg of the transistors. The datasheet gives every figure at every
-corner with its source, the model's records over all 128 code pairs, the typical curves and the planted
-faults. The drawn core passes the PDK's KLayout DRC with no error and matches its schematic in LVS, and
-its own row is met at every corner in signoff/core.toml.
+to 0.88 deg), lowest S21 4.98 dB (ss_hot), phase drift 0.15 to 0.77 deg, gain range at least 18.1 dB,
+largest gain-step error 0.44 dB, sideband -42.0 to -39.05 dBc (ss_cold) with its two windows at most
+0.12 dB apart, settling at most 10.45 ns (ss_hot), RMS phase error with pin inductance at most 4.49 deg
+(ff_cold, 1 nH), S11 and S22 at most -12.8 and -10.8 dB, mu at least 1.17, least Vds margin 51.4 mV
+(ss_hot), and the model within 0.145 deg of the transistors. Across the band the RMS phase error is
+largest at 2.0 GHz at ff_cold, 6.33 deg, where no row applies (datasheet, section 3). The datasheet
+gives every figure at every corner with its source, the model's records over all 128 code pairs, the
+typical curves and the planted faults, all four of which were caught. The drawn core passes the PDK's
+KLayout DRC with no error and matches its schematic in LVS, and its own row is met at every corner in
+signoff/core.toml.
 
 ## 2 Set-up
 

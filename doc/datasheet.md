@@ -3,7 +3,7 @@
 ## 1 Description
 
 GenVectorShifter is a 2.2 GHz active vector-modulator phase shifter on IHP SG13G2 with sg13_lv devices.
-It gives 16 phase states 22.5 deg apart and 8 gain states over at least 18.1 dB (gain bench in the CI run of commit f36b0bd, core extracted), from one 1.2 V supply
+It gives 16 phase states 22.5 deg apart and 8 gain states over at least 18.09 dB (gain bench in the CI run of commit 19e76d8, core extracted), from one 1.2 V supply
 (1.08 to 1.32 V) over 0 to 70 C. The phase and gain codes are latched on the rising edge of load. The
 decoder registers the 7 code bits and drives each control line from the decode of the registered code
 ORed with the decode of a copy delayed by three kept delay cells, so new lines assert on the edge and the
@@ -45,7 +45,7 @@ The top cell gvs_top has the pins listed below.
 ## 3 Performance
 
 The table below gives the specification's rows at the four corners from the `signoff run` of `.ci/run`
-in a fresh clone on 2026-12-23 (commit f36b0bd). The source column says where each figure comes from.
+in a fresh clone on 2026-12-24 (commit 19e76d8). The source column says where each figure comes from.
 Extracted means the whole circuit with gvs_core simulated from its extraction (fingers merged) and the
 other blocks from their schematics with estimated wire loads, without mismatch. Model means the
 behavioural model of section 5, fitted to block runs of the same corner. A dash marks a corner that the
@@ -55,23 +55,23 @@ row is not judged at.
 |-----------------------------------|-----------|----------|----------|----------|----------|-----------|
 | RMS phase error (deg)             | 5 max     | 0.72     | 3.53     | 3.69     | 4.43     | extracted |
 | RMS gain error (dB)               | 1 max     | 0.14     | 0.54     | 0.56     | 0.66     | extracted |
-| Lowest S21, 2.0 to 2.3 GHz (dB)   | 4 min     | 8.65     | 7.56     | 5.00     | 10.23    | extracted |
+| Lowest S21, 2.0 to 2.3 GHz (dB)   | 4 min     | 8.71     | 7.58     | 4.98     | 10.38    | extracted |
 | Highest S11 (dB)                  | -7 max    | -15.2    | -16.6    | -16.5    | -12.8    | extracted |
-| Highest S22 (dB)                  | -7 max    | -12.1    | -13.2    | -13.6    | -10.7    | extracted |
+| Highest S22 (dB)                  | -7 max    | -12.1    | -13.3    | -13.8    | -10.8    | extracted |
 | Least mu, 0.1 to 20 GHz           | 1 min     | 1.23     | 1.28     | 1.29     | 1.17     | extracted |
 | Gain range (dB)                   | 15 min    | 18.28    | 18.31    | 18.09    | 18.50    | extracted |
-| Phase drift across gain (deg)     | 5 max     | 0.77     | 0.50     | 0.15     | 0.72     | extracted |
+| Phase drift across gain (deg)     | 5 max     | 0.77     | 0.51     | 0.15     | 0.73     | extracted |
 | Walk, states landed               | 17 min    | 17       | 17       | 17       | 17       | extracted |
-| Sideband, worst state (dBc)       | -36 max   | -40.77   | -37.30   | -38.89   | -42.00   | extracted |
-| Supply power (mW)                 | 40 max    | 34.7     | -        | -        | -        | extracted |
-| Model against transistors (deg)   | 1 max     | 0.0006   | 0.14     | 0.14     | 0.12     | model     |
+| Sideband, worst state (dBc)       | -36 max   | -41.13   | -39.05   | -39.83   | -42.00   | extracted |
+| Supply power (mW)                 | 40 max    | 35.2     | -        | -        | -        | extracted |
+| Model against transistors (deg)   | 1 max     | 0.0012   | 0.14     | 0.14     | 0.12     | model     |
 | Logic bench failures              | 0 max     | 0        | -        | -        | -        | RTL and netlist |
 | Code pairs checked                | 128 min   | 128      | -        | -        | -        | RTL and netlist |
 | Unknown outputs after reset       | 0 max     | 0        | -        | -        | -        | RTL and netlist |
 | Route violations                  | 0 max     | 0        | -        | -        | -        | routed decoder |
 | Setup slack, slow and fast (ns)   | 0 min     | 5.91     | -        | -        | -        | routed decoder |
 | Hold slack, slow and fast (ns)    | 0 min     | 0.47     | -        | -        | -        | routed decoder |
-| Input P1dB, stretch (dBm)         | -20 min   | -21.7    | -23.3    | -21.0    | -23.9    | extracted |
+| Input P1dB, stretch (dBm)         | -20 min   | -21.2    | -23.3    | -21.0    | -23.1    | extracted |
 | Noise figure, stretch (dB)        | 12 max    | 14.9     | -        | -        | -        | extracted |
 
 The rows of the project's own configuration from the same run are given below.
@@ -79,19 +79,39 @@ The rows of the project's own configuration from the same run are given below.
 | Row                                        | Limit    | tt       | ss_cold  | ss_hot   | ff_cold  |
 |--------------------------------------------|----------|----------|----------|----------|----------|
 | Largest gain-step error against 20 log(n/24) (dB) | 1 max | 0.22 | 0.26     | 0.03     | 0.44     |
-| Least Vds margin (mV)                      | 50 min   | 76.2     | 62.3     | 53.6     | 63.5     |
-| Lowest unit tail voltage in a change (V)   | 0.15 min | 0.361    | 0.202    | 0.225    | 0.508    |
+| Least Vds margin (mV)                      | 50 min   | 76.5     | 59.6     | 51.4     | 63.8     |
+| Lowest unit tail voltage in a change (V)   | 0.15 min | 0.363    | 0.205    | 0.224    | 0.511    |
 | Release ratio, worse step                  | 1.5 min  | 1.76     | 1.63     | 1.72     | 1.82     |
-| Phase change, 0.5 ohm to 0 (deg)           | 0.3 max  | 0.33 (1) | 0.34 (1) | 0.33 (1) | 0.34 (1) |
-| VM compression at 100 mV (dB)              | 0.3 max  | 0.33 (1) | 0.36 (1) | 0.31 (1) | 0.38 (1) |
+| Held-load step lands on state 8            | 1 min    | 1        | 1        | 1        | 1        |
+| Settling after a load edge (ns)            | 100 max  | 9.09     | 10.00    | 10.45    | 8.64     |
+| Sideband, change between two windows (dB)  | 0.5 max  | 0.12     | 0.10     | 0.09     | 0.06     |
+| RMS phase error, 0.1 to 1 nH in each pin (deg) | 5 max | 1.02    | 3.59     | 3.80     | 4.49     |
+| Phase change, 0.5 ohm to 0 (deg)           | 0.3 max  | 0.33 (1) | 0.34 (1) | 0.34 (1) | 0.34 (1) |
+| VM compression at 100 mV (dB)              | 0.3 max  | 0.33 (1) | 0.35 (1) | 0.31 (1) | 0.37 (1) |
 
 (1) Missed, and listed in signoff/pending with the attempts made.
+
+The phase bench prints its RMS errors at 2.0, 2.1 and 2.3 GHz beside the 2.2 GHz rows (DR-17), as
+figures without a row. From the same run:
+
+| RMS phase error (deg) / RMS gain error (dB) | tt          | ss_cold     | ss_hot      | ff_cold     |
+|---------------------------------------------|-------------|-------------|-------------|-------------|
+| 2.0 GHz                                     | 2.26 / 0.33 | 1.68 / 0.25 | 1.85 / 0.27 | 6.33 / 0.95 |
+| 2.1 GHz                                     | 1.37 / 0.20 | 2.62 / 0.40 | 2.79 / 0.42 | 5.36 / 0.80 |
+| 2.2 GHz (the rows)                          | 0.72 / 0.14 | 3.53 / 0.54 | 3.69 / 0.56 | 4.43 / 0.66 |
+| 2.3 GHz                                     | 0.91 / 0.18 | 4.41 / 0.67 | 4.56 / 0.69 | 3.53 / 0.54 |
+
+The specification's 5 deg therefore holds at every frequency of the band at tt, ss_cold and ss_hot,
+and at ff_cold only at 2.2 and 2.3 GHz: at 2.0 and 2.1 GHz it reads 6.33 and 5.36 deg, because the
+hybrid's w R C is lowest there at the fast passives. The corrector that would hold it is not built
+(signoff/pending, dr17_quadrature_corrector).
 
 The same run simulated 32 mismatch samples of the phase bench at tt, whose RMS phase error lies between
 0.67 and 0.88 deg (mean 0.74 deg). The hybrid's w R C moves by about 20 % over the passive corners, and
 that alone accounts for most of the RMS phase error away from tt (the model's hybrid term is 3.76 to
-4.14 deg there). The supply power in the walk is 27.6 mW at ss_cold, 28.7 mW at ss_hot and 41.6 mW at
-ff_cold (1.32 V), where no row applies.
+4.14 deg there). The supply power in the walk is 27.97 mW at ss_cold, 29.12 mW at ss_hot and 42.25 mW
+at ff_cold (1.32 V), where no row applies; the bias cell of DR-19 draws about 0.4 mA more than the one
+of the earlier runs.
 
 The records that are too long for transistor runs come from the model and are listed below, from the
 model bench of the same run. The band figures are the worst over 7 frequencies from 2.0 to 2.3 GHz and
@@ -105,8 +125,9 @@ gain code 7.
 | Worst RMS gain error over the band (dB)        | 0.32   | 0.69    | 0.71   | 0.93    |
 | Mismatch spread, mean / largest (deg)          | 0.78 / 1.10 | - | -      | -       |
 
-The worst band figure lies at 2.0 GHz, where the hybrid's w R C is 1/1.1 of its value at 2.2 GHz. At
-ff_cold it exceeds the 5 deg that the specification sets at 2.2 GHz. No row applies to it.
+The model's worst band figure lies at 2.0 GHz at tt and ff_cold, where the hybrid's w R C is 1/1.1 of
+its value at 2.2 GHz. At ff_cold it exceeds the 5 deg that the specification sets at 2.2 GHz, as the
+transistors' 6.33 deg at 2.0 GHz does in the table above. No row applies to it.
 
 ## 4 Design review checks
 
@@ -120,12 +141,16 @@ point as it is.
 |---------------------------------------|----------|----------|----------|----------|
 | v(i) - v(vb) (mV)                     | -0.079   | -0.090   | -0.090   | -0.068   |
 | v(q) - v(vb) (mV)                     | -0.0004  | -0.0005  | -0.0005  | -0.0003  |
-| Least Vds margin (mV), 50 min         | 76.2     | 62.3     | 53.6     | 63.5     |
+| Least Vds margin (mV), 50 min         | 76.5     | 59.6     | 51.4     | 63.8     |
 | Stack with the least margin           | VM pair  | VGA pair | VGA pair | VM pair  |
-| Phase change, 0.5 ohm to 0 (deg)      | 0.33 (1) | 0.34 (1) | 0.33 (1) | 0.34 (1) |
-| VM compression at 100 mV (dB), 0.3 max | 0.33 (1) | 0.36 (1) | 0.31 (1) | 0.38 (1) |
+| Phase change, 0.5 ohm to 0 (deg)      | 0.33 (1) | 0.34 (1) | 0.34 (1) | 0.34 (1) |
+| VM compression at 100 mV (dB), 0.3 max | 0.33 (1) | 0.35 (1) | 0.31 (1) | 0.37 (1) |
 
 (1) Missed, and listed in signoff/pending.
+
+The margins bench runs with the 1 nS node shunts of the AC decks, which raise its least margin at ss_hot
+by about 3 mV, so without them the margin there is about 0.5 mV above the 50 mV (signoff/pending,
+held_deck_shunts).
 
 The phase change with the supply resistance is almost entirely a shift common to the 16 states, from the
 12.5 mV DC drop across the 0.5 ohm, and its spread about that shift was 0.014 deg at ff_cold (a one-state AC deck of the schematic, before the core was drawn). The
@@ -133,21 +158,18 @@ first operating point of each AC bench is found by gmin stepping, because direct
 on the decoder's gate chains, and the later ones by direct iteration from nodesets (section 10). The noise shares at tt in state 0 are 41 % in the baluns, 33 % in the gain
 stages, 10 % in the hybrid, 7 % in the drawn core and 4 % in the source (noise bench of the same run, 14.9 dB).
 
-The phase bench also prints its RMS errors at 2.0, 2.1 and 2.3 GHz beside the 2.2 GHz rows (DR-17),
-and the pins bench puts 0.1, 0.3 and 1 nH with 0.1 ohm in series with each of vdd, vdd_out, vss and
-vss_out (DR-18), its worst RMS phase error being the row pins_phase_rms. Neither ran in the CI run
-above. The table below gives their figures from `signoff sim` runs of the circuits of commit 37188c3
-(gvs_core extracted, 2026-12-24), at the two corners that were run.
+The pins bench puts 0.1, 0.3 and 1 nH with 0.1 ohm in series with each of vdd, vdd_out, vss and
+vss_out (DR-18), and its worst RMS phase error is the row pins_phase_rms. From the same run:
 
-| Figure                                              | tt                 | ff_cold            |
-|-----------------------------------------------------|--------------------|--------------------|
-| RMS phase error at 2.0 / 2.1 / 2.3 GHz (deg)        | 2.26 / 1.37 / 0.91 | 6.33 / 5.36 / 3.53 |
-| Worst RMS gain error over the band (dB)             | 0.33 at 2.0 GHz    | 0.95 at 2.0 GHz    |
-| Pins, RMS phase error at 0.1 / 0.3 / 1 nH (deg)     | 0.74 / 0.78 / 1.04 | 4.44 / 4.44 / 4.49 |
+| Pins, RMS phase error (deg) | tt   | ss_cold | ss_hot | ff_cold |
+|-----------------------------|------|---------|--------|---------|
+| 0.1 nH                      | 0.74 | 3.53    | 3.69   | 4.44    |
+| 0.3 nH                      | 0.77 | 3.54    | 3.71   | 4.44    |
+| 1 nH                        | 1.02 | 3.59    | 3.80   | 4.49    |
 
-The worst of the band lies at 2.0 GHz at both corners. With 1 nH in every pin and the followers'
-drains on vdd, the pins bench read 6.42 deg at ff_cold, which is why they have the pin vdd_out
-(doc/failures, note on the output stage's supply pin).
+With 1 nH in every pin and the followers' drains on vdd, the pins bench read 6.42 deg at ff_cold, which
+is why they have the pin vdd_out (doc/failures, note on the output stage's supply pin), and with the
+output stage returned to vss (the planted fault of section 9) 4.55, 5.80 and 15.11 deg at ff_cold.
 
 The walk checks each code change that the decoder makes before it breaks. The table below gives, for the
 2 to 10 step and for the 0 to 8 step with load held high for 50 ns, the time from the load edge to the
@@ -156,11 +178,14 @@ the changed units, and where the held-load step lands 10 ns after the edge.
 
 | Figure                                   | tt          | ss_cold     | ss_hot      | ff_cold     |
 |------------------------------------------|-------------|-------------|-------------|-------------|
-| 2 to 10: arrive / release (ns)           | 0.95 / 1.79 | 1.47 / 2.58 | 1.46 / 2.72 | 0.65 / 1.28 |
-| 0 to 8, load high: arrive / release (ns) | 1.01 / 1.78 | 1.57 / 2.56 | 1.57 / 2.69 | 0.69 / 1.27 |
+| 2 to 10: arrive / release (ns)           | 0.95 / 1.80 | 1.47 / 2.60 | 1.47 / 2.72 | 0.66 / 1.29 |
+| 0 to 8, load high: arrive / release (ns) | 1.01 / 1.78 | 1.58 / 2.57 | 1.57 / 2.70 | 0.70 / 1.28 |
 | Release ratio, worse step (1.5 min)      | 1.76        | 1.63        | 1.72        | 1.82        |
-| Lowest tail voltage (V, 0.15 min)        | 0.361       | 0.202       | 0.225       | 0.508       |
-| Held-load step against state 8           | -0.1 deg, 0.02 dB | 2.2 deg, 0.30 dB | 1.2 deg, 0.41 dB | 0.4 deg, -0.12 dB |
+| Lowest tail voltage (V, 0.15 min)        | 0.363       | 0.205       | 0.224       | 0.511       |
+| Held-load step against state 8           | 0.2 deg, 0.06 dB | 1.6 deg, 0.27 dB | 2.0 deg, 0.30 dB | 0.1 deg, 0.01 dB |
+
+These come from the same CI run, whose walk runs at a 30 ps step with its drive moved so that the
+step's frequency warping lands on 2.2 GHz (section 10).
 
 The settle bench loads (0, 7), (8, 7) and (5, 0) after reset, each held for 150 ns, with the decoder as
 transistors. The carrier is read over windows of 11 carrier periods (5 ns) that follow each other every
@@ -170,44 +195,37 @@ which comes from an AC run of the same circuit, supply and ports with the codes 
 The lasting step of a bias node is its 5 ns mean furthest from its operating point in the final code,
 from 10 ns after the edge to the end of the hold.
 
-The transient is integrated with the trapezoidal rule at a fixed 30 ps step. At a fixed step h it
-reaches at 2.2 GHz the steady state that the circuit has at tan(pi f h)/(pi h), 2.2321 GHz, so the AC
-reference is read there. Read against 2.2 GHz the reference would be 0.70 dB and 10.9 deg away at
-ss_cold. The input is -50 dBm, because at -30 dBm the held code (0, 7) at ss_cold read 0.175 dB below
-AC, against 0.002 dB at -50 dBm and 0.0002 dB at -70 dBm (20 ps step). The held deck takes out the 1 nS node shunts that the AC benches use for their operating points, which
-moved S21 by 0.22 dB (doc/failures, note on the operating point of the held-code decks). Every run
-checks the method on the held code (5, 0) started from its operating point, at -50 and -60 dBm, and
-stops if either drive reads more than 0.01 dB or 0.1 deg from AC or the two differ by more than
-0.005 dB or 0.05 deg.
+The transient is integrated with the trapezoidal rule at a fixed 50 ps step. At a fixed step h it
+reaches at 2.2 GHz the steady state that the circuit has at tan(pi f h)/(pi h), 2.2920 GHz, so the AC
+reference is read there. Read against 2.2 GHz the reference would be well over 1 deg away (0.70 dB and
+10.9 deg at ss_cold at 30 ps). The input is -50 dBm, because at -30 dBm the held code (0, 7) at ss_cold
+read 0.175 dB below AC, against 0.002 dB at -50 dBm and 0.0002 dB at -70 dBm (20 ps step). The held deck
+takes out the 1 nS node shunts that the AC benches use for their operating points, which moved S21 by
+0.22 dB (doc/failures, note on the operating point of the held-code decks). Every run checks the method
+on the held code (5, 0) started from its operating point, at -50 and -60 dBm, and stops if either drive
+reads more than 0.01 dB or 0.1 deg from AC or the two differ by more than 0.005 dB or 0.05 deg.
 
-The figures below come from single runs of the settle bench (signoff sim, gvs_core extracted, the
-other blocks from their schematics), with the VGA replica at eight times its earlier current and the
-replicas' mirror fed from the reference diode (DR-19).
+The figures below come from the same CI run (gvs_core extracted, the other blocks from their
+schematics), with the VGA replica at eight times its earlier current, the replicas' mirror fed from the
+reference diode and the VM tank's de-Q resistor split about vdd (DR-19).
 
 | Figure                                   | tt       | ss_cold  | ss_hot   | ff_cold  |
 |------------------------------------------|----------|----------|----------|----------|
-| Settling, reset to (0, 7) (ns)           | 9.55     | 11.82    | 10.91    | 10.45    |
-| Settling, (0, 7) to (8, 7) (ns)          | 28.18    | 32.73    | 26.36    | 26.82    |
-| Settling, (8, 7) to (5, 0) (ns)          | 15.45    | 49.09    | 25.45    | 22.27    |
-| Lasting step of nbias (mV)               | -0.034   | -0.028   | -0.028   | -0.040   |
-| Lasting step of vbv (mV)                 | -0.117   | -0.100   | -0.103   | -0.127   |
-| Lasting step of vbg (mV)                 | 0.008    | 0.008    | -0.008   | -0.013   |
-| Held code against AC at -50 dBm (dB)     | -0.0014  | -0.0024  | -0.0017  | -0.0020  |
-| Held code against AC at -50 dBm (deg)    | 0.004    | -0.002   | 0.000    | -0.001   |
-| CPU time (s)                             | 474      | 473      | 491      | 442      |
+| Settling, reset to (0, 7) (ns)           | 6.82     | 7.73     | 8.18     | 6.82     |
+| Settling, (0, 7) to (8, 7) (ns)          | 9.09     | 10.00    | 9.55     | 8.18     |
+| Settling, (8, 7) to (5, 0) (ns)          | 9.09     | 10.00    | 10.45    | 8.64     |
+| Lasting step of nbias (mV)               | -0.034   | -0.030   | -0.030   | -0.042   |
+| Lasting step of vbv (mV)                 | -0.118   | -0.099   | -0.103   | -0.128   |
+| Lasting step of vbg (mV)                 | -0.009   | -0.008   | -0.008   | -0.013   |
+| Held code against AC at -50 dBm (dB)     | -0.0042  | -0.0049  | -0.0041  | -0.0044  |
+| Held code against AC at -50 dBm (deg)    | 0.001    | 0.001    | 0.001    | 0.001    |
+| CPU time (s)                             | 331      | 329      | 333      | 322      |
 
-With the earlier bias cell the same bench at ss_cold read vbv at -0.472 mV and the same settling times
-(40 ps step, before the step comparison below), and with the replica alone changed ff_cold still read
-vbv at -0.304 mV (doc/failures, note on the bias steps after a code change). The bias cell of DR-19
-draws about 0.4 mA more, and the walk at tt then read 35.21 mW of supply power (single run, gvs_core
-extracted).
-
-At ss_cold the longest settling is that of the change to gain code 0, where the carrier is 18 dB
-smaller. The code change rings a common-mode resonance of the VM tank at 2.47 GHz, whose Q at ss_cold
-is about 100 in (5, 0) and 50 in (0, 7) (AC sweep of the held deck), and leaves 0.32 mV rms at rf_out
-5 to 25 ns after the edge with no input. Its leakage into the carrier's window does not scale with the
-drive, so at the bench's -50 dBm it takes about ten times the share of the carrier that it takes at
--30 dBm.
+Before the de-Q resistor was split, the same bench (30 ps step, single runs) read the three changes
+settled in up to 11.82, 32.73 and 49.09 ns (ss_cold), because each code change rang a common-mode
+resonance of the VM tank at 2.47 GHz with a Q near 100 (doc/failures, note on the common mode of the VM
+tank). With the earlier bias cell the bench at ss_cold read vbv at -0.472 mV, and with the replica alone
+changed ff_cold still read -0.304 mV (doc/failures, note on the bias steps after a code change).
 
 ## 5 Behavioural model
 
@@ -353,7 +371,7 @@ are listed below.
 ## 8 Typical curves
 
 The curves below are drawn by doc/plots/plots.py (`make plots`) from the run folders of the CI run of
-commit f36b0bd, with gvs_core extracted, at tt. Each figure names that run.
+commit 19e76d8, with gvs_core extracted, at tt. Each figure names that run.
 
 S21 of the 16 phase states at gain code 7 is shown below, magnitude and phase against state 0.
 
@@ -376,21 +394,18 @@ samples.
 ## 9 Planted faults
 
 Each fault below is a patch that `signoff run` applies to a copy of the project, rebuilds and reruns
-against the row it must fail, at every corner that row is judged at. Each passed in the CI run of
-commit f36b0bd.
+against the row it must fail, at every corner that row is judged at. Each was caught in the CI run of
+commit 19e76d8; the worst value of the failed row with the fault is given beside it.
 
-| Fault                                                     | Part        | Row that fails      |
-|-----------------------------------------------------------|-------------|---------------------|
-| Q-arm resistor of the hybrid ten times too long           | circuit     | phase_rms           |
-| Gain-stage load R2 ten times too long                     | circuit     | vds_margin          |
-| A plus drain of the core drawn onto t1p's other side      | layout      | LVS (core)          |
-| One VGA group of the decoder one gain code late           | logic       | logic_failures      |
-| Output stage returned to vss instead of vss_out (1)       | circuit     | pins_phase_rms      |
+| Fault                                                     | Part        | Row that fails      | With the fault, worst corner |
+|-----------------------------------------------------------|-------------|---------------------|------------------------------|
+| Q-arm resistor of the hybrid ten times too long           | circuit     | phase_rms           | 15.55 deg (ff_cold)          |
+| Gain-stage load R2 ten times too long                     | circuit     | vds_margin          | -159.3 mV (ss_hot)           |
+| A plus drain of the core drawn onto t1p's other side      | layout      | LVS (core)          | LVS mismatch                 |
+| One VGA group of the decoder one gain code late           | logic       | logic_failures      | 322584 mismatches            |
+| Output stage returned to vss instead of vss_out           | circuit     | pins_phase_rms      | 15.11 deg (ff_cold, 1 nH)    |
 
-(1) Added after that run. On a patched copy, `signoff sim` of the pins bench at ff_cold reads 4.55,
-5.79 and 14.93 deg at 0.1, 0.3 and 1 nH (gvs_core extracted, 2026-12-24), against 4.49 deg at most
-without the fault. The bench from the six-port S-matrix reads 4.55, 5.80 and 15.11 deg on the circuits
-of commit e2feb0f (section 10).
+The ground fault reads 9.74 to 15.11 deg over the four corners, against 4.49 deg at most without it.
 
 The gain-stage fault moves the model's figures, as the table below shows for tt. The faulted figures
 come from `signoff sim` of the model and margins benches on a patched copy (2026-12-23, gvs_core
@@ -408,52 +423,76 @@ The fault is aimed at the margins row, because that bench takes about 20 s a cor
 
 ## 10 Simulation time
 
-The table below gives the wall time in minutes of each bench at each corner in the CI run of commit
-f36b0bd, from the times of its run folders. The configurations and benches share the 8 cores, so wall time is
-up to three times CPU time. The transient benches run their states as single-thread ngspice runs, up
-to four at once, and print the wall and CPU time of every run in their command.log.
+CI is held to 240 core-minutes (the user and system time of the whole of `.ci/run`) and 30 minutes of
+wall time on 8 cores, so that a 2-core machine finishes it well within the 120 minutes at which a landing
+is refused. The CI run of commit 19e76d8 (fresh clone, 8 cores, empty HOME, 2026-12-24) took 192.7
+core-minutes and 26.4 minutes. Every bench prints its CPU time as cpu_s, the user and system time of
+its ngspice runs (gvs/usage.py, or gvs/cpu.py inside a deck). The table below gives them from that run.
 
-| Bench    | Kind                                  | tt   | ss_cold | ss_hot | ff_cold |
-|----------|---------------------------------------|------|---------|--------|---------|
-| sideband | 16 transient states, 4 at once        | 20.1 | 20.1    | 20.1   | 19.8    |
-| gain     | AC, 16 states by 8 gain codes         | 18.0 | 14.8    | 18.6   | 20.9    |
-| p1db     | 16 transient states, 3 at once        | 12.0 | 12.0    | 11.1   | 10.5    |
-| model    | block decks and 16 states; at tt also 8 seeded block runs | 7.8 | 1.9 | 1.9 | 1.9 |
-| walk     | 4 transient chunks and the held-load step, 4 at once | 5.0 | 5.8 | 5.4 | 4.7 |
-| sparam   | AC, 16 states at 2 gain codes, band and wide | 5.5 | 4.1 | 4.1 | 4.4 |
-| supply   | AC, 16 states with and without 0.5 ohm | 3.6 | 3.6     | 4.1    | 3.5     |
-| noise    | noise, 16 states                      | 2.8  | -       | -      | -       |
-| phase    | AC, 16 states; 32 mismatch samples at tt, 1.1 min each | 1.3 | 1.2 | 1.3 | 1.1 |
-| vmcomp   | VM transient at 10 and 100 mV         | 0.9  | 0.6     | 0.6    | 0.6     |
-| margins  | operating point                       | 0.2  | 0.2     | 0.4    | 0.3     |
-| flow     | OpenROAD flow and two timing corners  | 1.7  | -       | -      | -       |
-| logic    | Icarus, three runs                    | 0.2  | -       | -      | -       |
-| reset    | Icarus, two runs                      | 0.0  | -       | -      | -       |
+| Bench    | Kind                                              | tt     | ss_cold | ss_hot | ff_cold | Core-minutes |
+|----------|---------------------------------------------------|--------|---------|--------|---------|--------------|
+| sideband | 16 transient states in 4 sessions, and the worst again over two windows | 1054.9 | 1075.8 | 1059.0 | 1065.0 | 70.9 |
+| p1db     | 16 transient states, one run each                 | 444.1  | 467.9   | 730.3  | 430.4   | 34.5         |
+| settle   | one 451.5 ns transient and the held-code deck     | 331.2  | 329.1   | 332.9  | 322.3   | 21.9         |
+| walk     | 4 transient chunks and the held-load step         | 234.0  | 239.8   | 227.1  | 227.6   | 15.5         |
+| gain     | AC, 16 states by 8 gain codes                     | 146.9  | 129.9   | 136.9  | 208.2   | 10.4         |
+| phase    | AC, 16 states; 32 mismatch samples at tt (598.7 s in all) | 17.7 | 19.5 | 19.3 | 26.2   | 11.4         |
+| sparam   | AC, 16 states at 2 gain codes, band and wide      | 63.9   | 63.0    | 64.3   | 77.2    | 4.5          |
+| pins     | one six-port sp per state                         | 38.6   | 39.0    | 37.0   | 43.8    | 2.6          |
+| supply   | AC, 16 states with and without 0.5 ohm            | 34.4   | 40.2    | 34.3   | 44.0    | 2.5          |
+| model    | block decks and the model's records               | 20.2   | 21.3    | 22.3   | 31.2    | 1.6          |
+| vmcomp   | VM transient at 10 and 100 mV                     | 24.6   | 18.2    | 16.7   | 19.7    | 1.3          |
+| margins  | operating point                                   | 11.8   | 6.7     | 6.5    | 8.7     | 0.6          |
+| noise    | noise, 16 states                                  | 31.7   | -       | -      | -       | 0.5          |
+| flow     | OpenROAD flow and two timing corners              | 59.4   | -       | -      | -       | 1.0          |
+| logic, reset | Icarus                                        | 11.3   | -       | -      | -       | 0.2          |
 
-signoff/core.toml ran beside them and took under 2 minutes in all (DRC 15 s, LVS 12 s, extraction 11 s,
-the core's own phase bench 18 s). The three planted faults of signoff/gvs.toml took 150 s after the
-benches, and the whole run 2695 s.
-
-The CPU time of each transient run, which the benches print beside its wall time, is given below from
-the same run (mean over the runs of a corner). The p1db bench of that run printed only its total wall time.
-
-| Bench    | Runs a corner         | CPU time per run, tt / ss_cold / ss_hot / ff_cold | Longest run (wall) |
-|----------|-----------------------|---------------------------------------------------|--------------------|
-| walk     | 5 (4 chunks and hold) | 62 / 65 / 64 / 63 s                               | 265 s              |
-| sideband | 16 states             | 110 / 111 / 110 / 109 s                           | 369 s              |
-| model    | states, core, chain, hybrid | 77, 19, 2.6, 0.3 s at tt; 62 to 68, 15 to 16, 2.4, 0.2 s elsewhere | 198 s |
-| p1db     | 16 states, 3 at once  | not printed; 627 to 721 s of wall time a corner   | -                  |
+The benches add up to 179.4 core-minutes. The rest, 13.3, is the build, the tests, signoff/core.toml
+(DRC, LVS, extraction, the core's phase bench and its fault) and the four planted faults, which took
+98 s of wall time after the benches. At ss_hot ten p1db states lay above the levels and were run again
+2 dB higher, and at two corners one state's operating point took the second gmin ratio (doc/failures,
+note on the p1db operating point). The transient benches set up to four single-thread ngspice runs
+going at once, so wall time follows the whole run's CPU time over the 8 cores.
 
 The decoder carries 1050 transistors (200 kit cells) in the transient benches, because only the 7 code
-bits are registered. The AC benches carry the decoder with its 7 flops held as kit buffers (854
-transistors) and step their codes with alter, so each deck is parsed once and keeps one mismatch draw for
-all its states. The p1db bench of that run stepped the input from -40 dBm through -26 to -18.8 dBm in
-one 22.7 ns transient per state.
+bits are registered, and the extracted core 450 transistors. The AC benches carry the decoder with its 7
+flops held as kit buffers (854 transistors) and step their codes with alter, so each deck is parsed once
+and keeps one mismatch draw for all its states. In a transient, about nine tenths of the CPU time is the
+load of the matrix, most of it the PSP model of the 1500 transistors, at about 3.5 Newton iterations a
+step (ngspice's rusage on an 8 ns copy of the sideband deck at ss_cold); tighter or looser vntol and
+abstol and device bypass changed neither. The transients therefore save time only by taking fewer steps.
+
+### 10.1 Steps of the transient benches
+
+Each transient bench takes the largest fixed maximum step that a recorded comparison with a 5 ps run
+allows, all with trapezoidal integration, because gear damps the tanks (doc/failures, note on tank
+damping in the transient benches). The comparisons are one-off `signoff sim` runs or copies of their
+decks, gvs_core extracted, 2026-12-24.
+
+| Bench    | Step   | Compared with 5 ps                                                              | CPU time, 5 ps and chosen |
+|----------|--------|---------------------------------------------------------------------------------|---------------------------|
+| sideband | 60 ps, xmu=0.45 | states 3, 6, 7 and 0 at ss_cold and 6 at ff_cold read 0.5 to 1.0 dB high, on the safe side; two windows within 0.16 dB | 17 to 21 min of wall time (CPU not printed) and 129 to 136 s for a 220 ns state in CI |
+| settle   | 50 ps  | settling 7.73, 8.64, 10.00 ns at 5 ps against 7.73, 10.00, 10.00 ns at ss_cold; bias steps within 0.003 mV | 1957 s and 303 s (transient) |
+| walk     | 30 ps, drive prewarped | least tail voltage 0.2049 and 0.2050 V, release ratio 1.633 and 1.630, 17 states landed, at ss_cold | 1094 s and 248 s |
+| p1db     | 20 ps, trtol=70 | 0.09 to 0.11 dB above the 5 ps run at ss_cold (states 0 and 12)          | -                         |
+
+The sideband's load and reset inputs have tanh edges, because the corners of a PWL source are
+breakpoints, at each of which ngspice cuts the step to a first-order one, and that disturbance, repeated
+by the 10 MHz strobe, read as sideband (-38.83 dBc with PWL edges at 50 ps against -39.94 with tanh
+edges, state 6 at ss_cold). At 60 ps plain trapezoidal integration left the two windows of state 3 at
+ss_cold 1.90 dB apart, which failed the window row in CI, so the sideband mixes in a little backward
+Euler (xmu=0.45); at 70 ps the windows of state 7 were 0.43 dB apart (doc/failures, note on the sideband
+windows at a 60 ps step). Its 16 states run in four ngspice sessions of four, each state from its own
+operating point with its phase bits set by alter, and its window opens 12 ns after the first load
+(section 4). The settle bench reads its AC reference at the bilinear image of 2.2 GHz, and the walk
+drives its source at the frequency whose image is 2.2 GHz, tan^-1(pi f h)/(pi h), so that its phasors
+stand for 2.2 GHz whatever the step; plain xmu would break that map, so neither uses it. At 40 ps the
+walk cut more steps at its edges and took 276 s. At 30 ps the p1db bench read the source amplitude
+1.5 % low over its 2-cycle windows and stopped, so p1db keeps 20 ps.
 
 The p1db bench now holds a -40 dBm reference and two levels, -24 and -20 dBm, for 9 settling cycles and
 a 2-cycle window each (15.0 ns). A state whose compression point lies outside the two levels is rerun
-with both moved 2 dB towards it, at most three times. Its runs set the codes with alter, carry several
-states each and print their CPU time, and the bench prints the total as cpu_s. Every step is held at
+with both moved 2 dB towards it, at most three times. Each state has a run of its own, sets its codes with alter and prints its CPU time, and the bench prints the total as cpu_s. Every step is held at
 20 ps (trtol=70 with the header's reltol of 1e-4), and P1dB is interpolated with the gain in dB taken as
 linear in the input power. The table below compares it at ss_cold (signoff sim, gvs_core extracted,
 2026-12-24, two runs at once) with the ladder of the CI run, both as it ran and with the new step
@@ -476,6 +515,8 @@ and 12 at ss_cold, P1dB at a 5 ps maximum step was -22.27 and -23.70 dBm on the 
 20 ps the bench of the CI run read 0.47 and 0.44 dB above that, and the new step control 0.11 and
 0.09 dB above.
 
+### 10.2 Operating points of the AC benches
+
 Each ngspice analysis sets the circuit up again and starts Newton from zero, so an operating point
 does not carry over to the next code, and the gmin stepping from zero (doc/failures, note on the direct
 operating point) takes 320 to 440 iterations at every code. Only nodesets outlast a new analysis, and
@@ -487,7 +528,7 @@ results, is printed, gvs/warm.py writes it into the parameters of the nodesets, 
 reloaded. The later codes are solved by direct iteration from the nodesets with node damping and at most
 400 iterations. A code that does not converge that way falls back to gmin stepping, and one that fails
 that too fails the run. The gain deck reloads again at state 0 of gain codes 5, 3 and 1, the sparam deck
-at state 0 of gain code 0, and the pins deck at every state. The decks other than noise use KLU, which
+at state 0 of gain code 0. The decks other than noise use KLU, which
 cannot run .noise.
 
 The matrix of these decks holds 4933 equations, for the 722 nets and three inner nodes (GP, SI and NOI)
@@ -589,6 +630,8 @@ The figures of those benches moved by at most 0.0007 deg (the supply coupling at
 and 0.3302 deg after) and 0.0001 dB. At tt the gain bench fell back to gmin stepping at 21 of its 128
 codes, and at ss_cold at 2.
 
+### 10.3 The pins bench
+
 The pins bench takes one S-parameter analysis per state. Its deck makes rf_in, rf_out and each of the
 four supply and ground pins a port, so that one operating point and one `sp` run at 2.2 GHz give the
 state's six-port S-matrix, and gvs/post/pins.py terminates that matrix for each pin inductance. A port
@@ -618,38 +661,8 @@ largest change of any state's S21 is taken over the three inductances.
 The new deck solves state 0 by gmin stepping, copies it into the nodesets once and solves the 16 states
 from them, as the phase bench does. At ff_cold two states fell back to gmin stepping. Taking each
 state's nodesets from the state before, with a reload per state, cost 130.7 s at tt. The 1.02 deg at
-1 nH and tt differs from the 1.04 deg of section 3 because the tanks and the bias have changed since
-commit c2ab315, and the deck with inductors reads 1.02 deg on them too.
-
-The sideband bench uses a 30 ps maximum step, chosen by the comparison below of phase state 0 at
-ss_cold (schematic core, 2026-12-23) against a 5 ps reference. The walk and p1db keep 20 ps.
-
-| Maximum step | Sideband, state 0 | Difference to 5 ps | CPU time of the run |
-|--------------|-------------------|--------------------|---------------------|
-| 5 ps         | -35.81 dBc        | -                  | 431 s               |
-| 20 ps        | -35.66 dBc        | 0.15 dB            | 127 s               |
-| 30 ps        | -35.57 dBc        | 0.24 dB            | 85 s                |
-| 40 ps        | -35.45 dBc        | 0.36 dB            | 69 s                |
-
-A 40 ps step misses the 0.3 dB allowed against the reference, so it is not used. The coarser steps read
-the sideband higher, which errs on the safe side.
-
-The settle bench runs one transient of 451.5 ns and one held-code deck (three operating points and AC
-runs, and two 15 ns transients) side by side. Its step was chosen by the comparison below, a shorter
-deck of the (8, 7) to (5, 0) change at ss_cold (load to (8, 7) at 1.5 ns, (5, 0) at 31.5 ns, 80 ns
-after it, with the VGA replica already at eight times its current and the mirror still on nbias),
-each against AC at its own warped frequency (gvs_core extracted).
-
-| Maximum step | Settling of (5, 0) | vbv lasting step | CPU time of the run |
-|--------------|--------------------|------------------|---------------------|
-| 5 ps         | 50.00 ns           | -0.092 mV        | 391 s               |
-| 10 ps        | 50.45 ns           | -0.094 mV        | 219 s               |
-| 20 ps        | 50.91 ns           | -0.113 mV        | -                   |
-| 30 ps        | 49.09 ns           | -0.126 mV        | 96 s                |
-| 40 ps        | 37.27 ns           | -0.128 mV        | -                   |
-
-A 40 ps step misreads the ringing of the tank's common mode and reads 13 ns short, so 30 ps is used.
-The whole bench took 424 to 473 s of CPU time at ss_cold with it, and 550 s with a 20 ps step.
+1 nH and tt differs from the 1.04 deg read on the circuits of commit c2ab315, because the tanks and the
+bias have changed since, and the deck with inductors reads 1.02 deg on them too.
 
 ## 11 Changes from the published design
 

@@ -18,3 +18,7 @@ point fails is run again at 2 and then at 5; only a state that fails at all thre
 The bench prints the ratio that each state used. At tt state 2 took the ratio of 2, and the bench read
 -21.23 dBm in 399 s of CPU (one-off run); four states to a run took 426 s for the same figures, so the
 separate runs cost nothing.
+
+In the CI run of commit 19e76d8 state 2 at tt and state 6 at ss_cold failed at the ratio of 3 and
+converged at 2, and the bench read -21.23, -23.31, -20.97 and -23.10 dBm at tt, ss_cold, ss_hot and
+ff_cold.

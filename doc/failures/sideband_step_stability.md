@@ -16,7 +16,7 @@ trapezoidal rule. One-off 220 ns runs at 60 ps (gvs_core extracted, window at 20
 | State, corner  | 5 ps, trap   | 60 ps, trap    | 60 ps, xmu=0.45 | 70 ps, xmu=0.45 |
 |----------------|--------------|----------------|-----------------|-----------------|
 | 3, ss_cold     | -41.02, -41.02 | -37.97, -39.87 | -40.28, -40.28  |                 |
-| 6, ss_cold     | -40.28, -40.39 | -39.74       | -39.29, -39.41  | -39.99, -40.10  |
+| 6, ss_cold     | -40.28, -40.39 | -39.74         | -39.29, -39.41  | -39.99, -40.10  |
 | 0, ss_cold     | -40.99       | -40.43         | -40.47, -40.32  |                 |
 | 6, ff_cold     | -42.67       | -42.12         | -41.95, -42.09  |                 |
 | 7, ss_cold     | -40.01, -40.11 |              | -39.05, -39.17  | -38.85, -39.28  |
@@ -28,5 +28,5 @@ The whole bench at ss_cold then read -39.05 dBc (state 7) with the windows 0.117
 of CPU against 1156 s before (one-off run).
 
 The window now opens at 13.5 ns, 12 ns after the first load: the longest settling in the settle bench
-is 10.00 ns (ss_cold), and in the 220 ns runs of the table windows opened at 10, 12, 14, 16 and 20 ns
+is 10.45 ns (ss_hot, CI run of commit 19e76d8), and in the 220 ns runs of the table windows opened at 10, 12, 14, 16 and 20 ns
 read within 0.25 dB of each other (the 5 ps runs of states 3 and 7 within 0.05 dB).
