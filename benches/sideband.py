@@ -46,26 +46,6 @@ MAX_STEP = 60e-12
 OPTIONS  = "xmu=0.45"
 
 
-CODE_BITS = 4
-
-
-def held_phase_sources(text):
-    """The input sources with each phase pin driven from a bit source that alter sets.
-
-    The pins are held at phase 0 by input_sources; here each drive follows a
-    V source vphN_bit, 0 or 1, so one ngspice session runs state after state
-    without parsing the circuit again.
-    """
-    lines = text.splitlines()
-    for bit in range(CODE_BITS):
-        held = f"Bph{bit}_drive ph{bit}_drive 0 V = 0"
-        if held not in lines:
-            raise RuntimeError(f"no held source for ph{bit} in the input sources")
-        lines[lines.index(held)] = (f"Bph{bit}_drive ph{bit}_drive 0 V = {{vdd}}*v(ph{bit}_bit)\n"
-                                    f"Vph{bit}_bit ph{bit}_bit 0 dc 0")
-    return "\n".join(lines)
-
-
 def output_name(phase, stop):
     return f"sideband{phase}.txt" if stop == STOP else f"sideband{phase}_second.txt"
 
@@ -75,23 +55,12 @@ def session_deck(phases, header, netlist, stop=STOP):
     operating point, and writes each state's output to output_name()."""
     rises = [FIRST_LOAD + index * STROBE_PERIOD
              for index in range(int((stop - FIRST_LOAD) // STROBE_PERIOD) + 1)]
-    sources = held_phase_sources(tr.input_sources(RESET_RELEASE, rises, LOAD_HIGH,
-                                                  [(0.0, 0, GAIN_CODE)], shape="tanh"))
-    deck = tr.transient_deck(f"sideband phases {' '.join(map(str, phases))}", header, netlist,
-                             sources, stop, "OUTPUT", ["time", "v(rf_out)"], ripple=RIPPLE,
+    sources = tr.input_sources(RESET_RELEASE, rises, LOAD_HIGH, [(0.0, 0, GAIN_CODE)],
+                               shape="tanh", phase_bits=True)
+    runs = [(tr.phase_alters(phase), output_name(phase, stop)) for phase in phases]
+    return tr.transient_deck(f"sideband phases {' '.join(map(str, phases))}", header, netlist,
+                             sources, stop, runs, ["time", "v(rf_out)"], ripple=RIPPLE,
                              max_step=MAX_STEP, options=OPTIONS)
-    run = f"tran 10p {stop:.12g} 0 {MAX_STEP:.6g}\nwrdata OUTPUT v(rf_out)\n"
-    if deck.count(run) != 1:
-        raise RuntimeError("the transient deck's run lines were not found")
-    blocks = []
-    for index, phase in enumerate(phases):
-        if not 0 <= phase < 2 ** CODE_BITS:
-            raise ValueError(f"phase state {phase} is out of range")
-        lines = ["destroy all"] if index else []
-        lines += [f"alter vph{bit}_bit dc = {(phase >> bit) & 1}"
-                  for bit in reversed(range(CODE_BITS))]
-        blocks.append("\n".join(lines) + "\n" + run.replace("OUTPUT", output_name(phase, stop)))
-    return deck.replace(run, "".join(blocks))
 
 
 def sessions(phases, jobs):

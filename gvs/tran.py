@@ -92,26 +92,40 @@ def missing_cells(netlist):
 # Stimulus
 # ----------------------------------------------------------------------------
 
-def pwl(initial, changes, edge=EDGE):
-    """PWL text of a logic input at 0 or {vdd}, with a ramp of edge at each change time."""
-    levels = {0: "0", 1: "{vdd}"}
-    if initial not in levels:
+def transitions(initial, changes, edge=EDGE):
+    """The changes of a logic input that start at initial (0 or 1) which really
+    change its level, as (time, new level), each at least an edge after the one
+    before."""
+    if initial not in (0, 1):
         raise ValueError(f"logic level must be 0 or 1, got {initial!r}")
-    points = [(0.0, levels[initial])]
+    edge = float(edge)
+    if not edge > 0.0:
+        raise ValueError(f"edge must be positive, got {edge!r}")
+    result = []
     level = initial
-    last = 0.0
+    last = -math.inf
     for when, new in sorted(changes):
-        if new not in levels:
+        if new not in (0, 1):
             raise ValueError(f"logic level must be 0 or 1, got {new!r}")
         if new == level:
             continue
         if when < last + edge:
             raise ValueError(f"change at {when!r} s comes within an edge of the one before")
-        points += [(when, levels[level]), (when + edge, levels[new])]
+        result.append((when, new))
         level = new
         last = when + edge
-    if len(points) == 1:
+    return result
+
+
+def pwl(initial, changes, edge=EDGE):
+    """PWL text of a logic input at 0 or {vdd}, with a ramp of edge at each change time."""
+    levels = {0: "0", 1: "{vdd}"}
+    steps = transitions(initial, changes, edge)
+    if not steps:
         return levels[initial]
+    points = [(0.0, levels[initial])]
+    for when, new in steps:
+        points += [(when, levels[1 - new]), (when + edge, levels[new])]
     return "pwl(" + " ".join(f"{when:.12g} {value}" for when, value in points) + ")"
 
 
@@ -123,45 +137,36 @@ def smooth(initial, changes, edge=EDGE):
     no breakpoints, so the step control does not cut the step and drop to
     first order at every corner of the input.
     """
-    if initial not in (0, 1):
-        raise ValueError(f"logic level must be 0 or 1, got {initial!r}")
-    edge = float(edge)
-    if not edge > 0.0:
-        raise ValueError(f"edge must be positive, got {edge!r}")
-    tau = edge / (2.0 * math.atanh(0.8))
-    terms = []
-    level = initial
-    last = -math.inf
-    for when, new in sorted(changes):
-        if new not in (0, 1):
-            raise ValueError(f"logic level must be 0 or 1, got {new!r}")
-        if new == level:
-            continue
-        if when < last + edge:
-            raise ValueError(f"change at {when!r} s comes within an edge of the one before")
-        sign = "+" if new > level else "-"
-        terms.append(f"{sign}(1+tanh((time-{when + edge / 2:.12g})/{tau:.6g}))")
-        level = new
-        last = when + edge
-    if not terms:
+    steps = transitions(initial, changes, edge)
+    if not steps:
         return "V = {vdd}" if initial else "V = 0"
-    return f"V = {{vdd}}*({initial}+0.5*({''.join(terms)}))"
+    tau = float(edge) / (2.0 * math.atanh(0.8))
+    terms = "".join(f"{'+' if new else '-'}(1+tanh((time-{when + edge / 2:.12g})/{tau:.6g}))"
+                    for when, new in steps)
+    return f"V = {{vdd}}*({initial}+0.5*({terms}))"
 
 
 def code_bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def input_sources(reset_release, loads, load_high, code_changes, shape="pwl"):
+def input_sources(reset_release, loads, load_high, code_changes, shape="pwl",
+                  phase_bits=False):
     """Sources for rst_n, load, ph3..ph0 and g2..g0.
 
     loads are rising-edge times and load_high the high time of every load, or
     a list with one high time per load. code_changes is a list of (time,
     phase, gain), the first at time 0 giving the starting codes. shape is
     "pwl" for V sources with ramps or "tanh" for B sources with smooth edges.
+    With phase_bits, the phase code is held throughout, and each phase pin
+    follows a source vphN_bit at 0 or 1 that a deck sets with alter, so one
+    session can run one phase state after another; the phase of code_changes
+    is then not used.
     """
     if shape not in ("pwl", "tanh"):
         raise ValueError(f"shape must be 'pwl' or 'tanh', got {shape!r}")
+    if phase_bits and any(entry[1] != code_changes[0][1] for entry in code_changes[1:]):
+        raise ValueError("phase_bits holds the phase code, but code_changes changes it")
     level = pwl if shape == "pwl" else smooth
     if not code_changes or code_changes[0][0] != 0.0:
         raise ValueError("the first code change must be at time 0")
@@ -180,7 +185,20 @@ def input_sources(reset_release, loads, load_high, code_changes, shape="pwl"):
                        for entry in code_changes[1:]]
             sources[f"{name}{bit}"] = level(start[position], changes)
     kind = "V" if shape == "pwl" else "B"
-    return "\n".join(f"{kind}{name}_drive {name}_drive 0 {text}" for name, text in sources.items())
+    lines = [f"{kind}{name}_drive {name}_drive 0 {text}" for name, text in sources.items()]
+    if phase_bits:
+        for bit in range(4):
+            index = [line.split()[0] for line in lines].index(f"{kind}ph{bit}_drive")
+            lines[index] = (f"Bph{bit}_drive ph{bit}_drive 0 V = {{vdd}}*v(ph{bit}_bit)\n"
+                            f"Vph{bit}_bit ph{bit}_bit 0 dc 0")
+    return "\n".join(lines)
+
+
+def phase_alters(phase):
+    """Control lines that set the phase bit sources of input_sources(phase_bits=True)."""
+    if not 0 <= phase < 16:
+        raise ValueError(f"phase state {phase} is out of range")
+    return [f"alter vph{bit}_bit dc = {(phase >> bit) & 1}" for bit in reversed(range(4))]
 
 
 # ----------------------------------------------------------------------------
@@ -188,24 +206,32 @@ def input_sources(reset_release, loads, load_high, code_changes, shape="pwl"):
 # ----------------------------------------------------------------------------
 
 def transient_deck(title, header, netlist, sources, stop, output, vectors, ripple=0.0,
-                    max_step=MAX_STEP, rf_emf=RF_EMF, options="", carrier_hz=None):
+                   max_step=MAX_STEP, rf_emf=RF_EMF, options="", carrier_hz=CARRIER_HZ):
     """Deck of the whole circuit that writes vectors to output with wrdata.
 
-    options are added to the deck's own .options line, and carrier_hz, where
-    given, moves the RF source off the bench's 2.2 GHz.
+    options are added to the deck's own .options line, and carrier_hz moves
+    the RF source off the bench's 2.2 GHz. output may also be a list of
+    (control lines, file): the deck then runs the transient once for each,
+    after its control lines, from an operating point of its own.
     """
-    drive = ""
-    if carrier_hz is not None:
-        if not carrier_hz > 0.0:
-            raise ValueError(f"carrier_hz must be positive, got {carrier_hz!r}")
-        drive = f"alter @vsource[sin] = [ 0 {rf_emf:.9g} {carrier_hz:.12g} ]\n"
+    if not carrier_hz > 0.0:
+        raise ValueError(f"carrier_hz must be positive, got {carrier_hz!r}")
+    runs = [([], output)] if isinstance(output, str) else list(output)
+    if not runs:
+        raise ValueError("no run for the transient deck")
     includes = "\n".join(f".include {ROOT / relative}" for relative in INCLUDES[:-1])
     saves = " ".join(vectors[1:] if vectors[0] == "time" else vectors)
+    control = []
+    for index, (lines, path) in enumerate(runs):
+        control += (["destroy all"] if index else []) + list(lines)
+        control += [f"tran 10p {stop:.12g} 0 {max_step:.6g}", f"wrdata {path} {saves}"]
+    body = "\n".join(control)
+    extra = f" {options.strip()}" if options.strip() else ""
     return f"""* {title}
 .include {header}
 .include {netlist}
 {includes}
-.param ripple={ripple:.6g} rf_emf={rf_emf:.6g}
+.param ripple={ripple:.6g} rf_emf={rf_emf:.6g} rf_hz={carrier_hz:.12g}
 .include {ROOT / INCLUDES[-1]}
 
 * codes, strobe and reset
@@ -214,7 +240,7 @@ def transient_deck(title, header, netlist, sources, stop, output, vectors, rippl
 * Trapezoidal integration is used because gear damps the tanks at a 20 ps step,
 * costing 0.8 dB and 18 deg at the output against a 5 ps reference (trap 0.1 dB
 * and 5 deg). KLU and reltol=1e-3 shorten the runs by a quarter to a half.
-.options klu method=trap reltol=1e-3{" " + options.strip() if options.strip() else ""}
+.options klu method=trap reltol=1e-3{extra}
 
 .save {saves}
 
@@ -224,8 +250,7 @@ set num_threads=1
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-{drive}tran 10p {stop:.12g} 0 {max_step:.6g}
-wrdata {output} {saves}
+{body}
 .endc
 .end
 """
@@ -298,7 +323,7 @@ def held_deck(title, header, netlist, control, rf_emf=RF_EMF):
 .include {netlist}
 {includes}
 {NO_SHUNT}
-.param ripple=0 rf_emf={rf_emf:.6g}
+.param ripple=0 rf_emf={rf_emf:.6g} rf_hz={CARRIER_HZ:.12g}
 
 {bench_ports()}
 

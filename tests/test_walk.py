@@ -232,23 +232,50 @@ def test_walk_windows_sit_between_strobes():
 def test_walk_deck_moves_the_drive():
     deck = walk_run.chunk_deck("walk0", walk_run.chunks()["walk0"], Path("/h.spice"),
                                Path("/n.spice"), ["time", "v(rf_out)"])
-    alter = f"alter @vsource[sin] = [ 0 0.02 {walk_run.DRIVE_HZ:.12g} ]"
-    assert alter in deck
-    assert deck.index(alter) < deck.index("\ntran ")
+    assert f" rf_hz={walk_run.DRIVE_HZ:.12g}\n" in deck
     assert f" 0 {walk_run.MAX_STEP:.6g}\n" in deck
 
 
 def test_transient_deck_keeps_the_bench_drive_by_default():
     plain = tr.transient_deck("t", Path("/h"), Path("/n"), "", 1e-9, "o.txt", ["time", "v(a)"])
-    assert "alter @vsource" not in plain
+    assert ".param ripple=0 rf_emf=0.02 rf_hz=2200000000\n" in plain
     assert ".options klu method=trap reltol=1e-3\n" in plain
     moved = tr.transient_deck("t", Path("/h"), Path("/n"), "", 1e-9, "o.txt", ["time", "v(a)"],
                               carrier_hz=2.1e9, options="trtol=70")
-    assert "alter @vsource[sin] = [ 0 0.02 2100000000 ]" in moved
+    assert " rf_hz=2100000000\n" in moved
     assert ".options klu method=trap reltol=1e-3 trtol=70\n" in moved
     with pytest.raises(ValueError, match="positive"):
         tr.transient_deck("t", Path("/h"), Path("/n"), "", 1e-9, "o.txt", ["time"],
                           carrier_hz=0.0)
+
+
+def test_top_bench_source_takes_the_frequency_parameter():
+    text = (tr.ROOT / tr.INCLUDES[-1]).read_text()
+    assert "sin(0 {rf_emf} {rf_hz})" in text
+    assert "rf_hz=2200000000" in tr.held_deck("t", Path("/h"), Path("/n"), ["op"])
+
+
+def test_transient_deck_runs_in_turn():
+    deck = tr.transient_deck("t", Path("/h"), Path("/n"), "", 1e-9,
+                             [(["alter va dc = 1"], "a.txt"), ([], "b.txt")], ["time", "v(a)"])
+    control = deck[deck.index(".control"):]
+    assert control.count("tran 10p 1e-09 0 2e-11") == 2 and control.count("destroy all") == 1
+    assert (control.index("alter va dc = 1") < control.index("wrdata a.txt v(a)")
+            < control.index("destroy all") < control.index("wrdata b.txt v(a)"))
+    with pytest.raises(ValueError, match="no run"):
+        tr.transient_deck("t", Path("/h"), Path("/n"), "", 1e-9, [], ["time"])
+
+
+def test_phase_bits_hold_the_phase():
+    text = tr.input_sources(0.5e-9, [1.5e-9], 1e-9, [(0.0, 0, 7)], shape="tanh", phase_bits=True)
+    assert "Bph2_drive ph2_drive 0 V = {vdd}*v(ph2_bit)\nVph2_bit ph2_bit 0 dc 0" in text
+    assert "Bg1_drive g1_drive 0 V = {vdd}" in text
+    with pytest.raises(ValueError, match="holds the phase"):
+        tr.input_sources(0.5e-9, [1.5e-9], 1e-9, [(0.0, 0, 7), (3e-9, 1, 7)], phase_bits=True)
+    assert tr.phase_alters(9) == ["alter vph3_bit dc = 1", "alter vph2_bit dc = 0",
+                                  "alter vph1_bit dc = 0", "alter vph0_bit dc = 1"]
+    with pytest.raises(ValueError, match="out of range"):
+        tr.phase_alters(16)
 
 
 def test_window_phasor_known_answer():

@@ -2,8 +2,9 @@
 * top_bench.spice   gvs_top with its supply, ports and input buffers
 * ----------------------------------------------------------------------------
 
-* The including deck sets .param ripple (peak volts at 20 MHz) and rf_emf
-* (peak source EMF at 2.2 GHz), and drives the nodes *_drive with PWL sources.
+* The including deck sets .param ripple (peak volts at 20 MHz), rf_emf (peak
+* source EMF) and rf_hz (source frequency, 2.2 GHz unless a bench moves it),
+* and drives the nodes *_drive with PWL or B sources.
 
 * supply and reference
 Vsupply   supply_dc  0          {vdd}
@@ -13,7 +14,7 @@ Iref      vdd        ibias      100u
 Rref      vdd        ibias      1meg
 
 * RF ports
-Vsource   source     0          sin(0 {rf_emf} 2.2g)
+Vsource   source     0          sin(0 {rf_emf} {rf_hz})
 Rsource   source     rf_in      50
 Rload     rf_out     0          50
 
