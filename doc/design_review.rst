@@ -217,6 +217,48 @@ called a block bench.
        settle_time, at most 100 ns) and the lasting step of nbias, vbv and vbg, at every corner.
        sideband reads its worst state over a second window and prints the difference (row
        sideband_window_change, at most 0.5 dB).
+   * - DR-20
+     - moderate
+     - The bias mirror M1 of gvs_bias runs at Vds 0.71 V against its reference diode's 0.365 V and
+       carries 60.4 uA against the 50 uA that its comment states (50.4 at ss_cold, 67.2 at ff_cold), and
+       the balun replica is one 0.72 x 0.13 um device, about 7 % of the baluns' current per sigma.
+     - Not built yet. The mirror outputs are to run at their reference's Vds, the replicas to be sized
+       to their mismatch budget and the comments to state what the netlist does.
+     - Open, in signoff/pending (dr20_bias_mirror). The margins bench does not yet print the mirrors'
+       currents.
+   * - DR-21
+     - moderate
+     - The seven PMOS tank loads XDUM0 to XDUM6 of the VGA sit in gvs_top's SPICE on core nets, so no
+       layout, LVS or extraction sees them.
+     - Not built yet. The loads are to move into gvs_vgaunit and so into the drawn core.
+     - Open, in signoff/pending (dr21_loads_outside_core).
+   * - DR-22
+     - serious
+     - Every vss and vdd rail of gvs_core is 0.4 um of Metal3 with one via at each end: the tail rail
+       carries about 6.5 mA/um against the kit's 2 mA/um and 2.6 mA through a cut rated 0.4 mA, and the
+       centre tails sit about 45 mV above the end ones.
+     - Not built yet. The tails are to draw from a vss grid with a via stack at each tail, sized to the
+       kit's current-density rules, with a resistance extraction of the tail spread outside CI.
+     - Open, in signoff/pending (dr22_core_rail_density).
+   * - DR-23
+     - moderate
+     - The finger merge grounds coupling under 0.5 fF per net pair, which keeps vip-vqn and vin-vqp and
+       grounds vip-vqp and vin-vqn, so the differential I to Q coupling triples.
+     - Not built yet. Coupling between two signal nets is to be kept whatever its size.
+     - Open, in signoff/pending (dr23_merge_grounds_coupling).
+   * - DR-24
+     - moderate
+     - The model's agreement row compares RMS against RMS, which agree to 0.0006 deg at tt while single
+       states differ by up to 0.23 deg, and a wrong parameter extraction passes every test.
+     - Not built yet. A per-state row and known-answer tests of the extraction are to be added.
+     - Open, in signoff/pending (dr24_model_per_state).
+   * - DR-25
+     - moderate
+     - The drawn core's guard rings are joined by one 0.16 um Metal1 line with vias at its ends, no ring
+       surrounds the core, and the VM and VGA rows end without dummies.
+     - Not built yet. Rows are to be tied to vss along their length, with a ring round the core and
+       dummies at each row end.
+     - Open, in signoff/pending (dr25_core_substrate_ties).
    * - DR-26
      - serious
      - The corrector of DR-17 as first written, ring (I+, Q+, I-, Q-) with C taking the next input,

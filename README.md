@@ -28,17 +28,22 @@ The block diagram is shown below.
 
 ## 1 Results
 
-The last CI run (`.ci/run` in a fresh clone of commit 19e76d8 on this 8-core machine with an empty
-HOME, 2026-12-24) passed in 26.4 minutes of wall time and used 192.7 core-minutes of CPU (user and
-system time of the whole run, which .ci/run prints on its last line), against the budget of 240
-core-minutes and 30 minutes on 8 cores. It simulated gvs_core from its extracted layout and the other
-blocks from their schematics. signoff/core.toml ended SIGNOFF PASS, and signoff/gvs.toml ended SIGNOFF
-OPEN: the rows that failed (supply coupling and VM compression) are listed in signoff/pending with their
-attempts and best figures, together with the stretch rows, the design review findings not yet built
-and the crossing corners' misses. Only SIGNOFF PASS is signed off. Every bench prints its CPU time, and
-the datasheet (section 10) gives it bench by bench for that run.
+The last CI run (`.ci/run` under /usr/bin/time in a fresh clone of commit c3e01d5 on this 8-core
+machine, with an empty HOME and CI=true, 2026-12-24) passed, and used 230.4 core-minutes of CPU (user
+and system time of the whole run, which .ci/run prints on its last line) in 31.4 minutes of wall time.
+That is within the budget of 240 core-minutes but over the 30 minutes that CI aims at on 8 cores. The
+run before it, of commit 19e76d8, whose decks differ from those of c3e01d5 only in how the RF source
+frequency is set, took 192.7 core-minutes and 26.4 minutes. Every bench printed 20 to 25 % more CPU
+time in the later run (the sideband 1281 to 1315 s a corner against 1055 to 1076 s), so the machine
+ran slower, not the benches longer, and a margin of about 20 % against the budget is what the two runs
+show. Both runs simulated gvs_core from its extracted layout and the other blocks from their
+schematics, and gave the same figures. signoff/core.toml ended SIGNOFF PASS, and signoff/gvs.toml ended
+SIGNOFF OPEN: the rows that failed (supply coupling and VM compression) are listed in signoff/pending
+with their attempts and best figures, together with the stretch rows, the design review findings not
+yet built and the crossing corners' misses. Only SIGNOFF PASS is signed off. Every bench prints its
+CPU time, and the datasheet (section 10) gives it bench by bench for the run of commit 19e76d8.
 
-Figures at tt from that run are listed below. Extracted means the whole circuit with gvs_core
+Figures at tt from the run of commit 19e76d8 are listed below (the run of c3e01d5 read the same). Extracted means the whole circuit with gvs_core
 extracted, and model the behavioural model fitted at the same corner.
 
 | Row                                 | Limit         | Figure at tt   | Bench    | Source    |

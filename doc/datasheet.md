@@ -488,7 +488,16 @@ operating point with its phase bits set by alter, and its window opens 12 ns aft
 drives its source at the frequency whose image is 2.2 GHz, tan^-1(pi f h)/(pi h), so that its phasors
 stand for 2.2 GHz whatever the step; plain xmu would break that map, so neither uses it. At 40 ps the
 walk cut more steps at its edges and took 276 s. At 30 ps the p1db bench read the source amplitude
-1.5 % low over its 2-cycle windows and stopped, so p1db keeps 20 ps.
+1.5 % low over its 2-cycle windows and stopped, so p1db keeps 20 ps. At 60 ps the settle bench's own
+check stopped it, the held code reading 0.067 dB and 0.82 deg from its AC reference, so settle keeps
+50 ps. A 70 ps sideband step with xmu=0.4 read states 7 and 3 at ss_cold at -39.18 and -39.87 dBc with
+their windows 0.11 and 0.28 dB apart, and state 6 at ff_cold at -41.99 dBc, 0.7 to 1.4 dB above the
+5 ps runs; the 0.28 dB leaves too little of the 0.5 dB row for the 14 % of CPU time that it would
+save, so the sideband keeps 60 ps.
+
+The CI run of commit c3e01d5, whose decks differ from these only in how the source frequency is set,
+took 230.4 core-minutes and 31.4 minutes, every bench 20 to 25 % more CPU time than above (sideband
+86.5, p1db 36.8, settle 25.4 and walk 19.6 core-minutes), with the same figures.
 
 The p1db bench now holds a -40 dBm reference and two levels, -24 and -20 dBm, for 9 settling cycles and
 a 2-cycle window each (15.0 ns). A state whose compression point lies outside the two levels is rerun

@@ -30,3 +30,8 @@ of CPU against 1156 s before (one-off run).
 The window now opens at 13.5 ns, 12 ns after the first load: the longest settling in the settle bench
 is 10.45 ns (ss_hot, CI run of commit 19e76d8), and in the 220 ns runs of the table windows opened at 10, 12, 14, 16 and 20 ns
 read within 0.25 dB of each other (the 5 ps runs of states 3 and 7 within 0.05 dB).
+
+A 70 ps step with xmu=0.4 was tried as well (220 ns runs, window at 13.5 ns): state 7 at ss_cold read
+-39.18 and -39.29 dBc, state 3 at ss_cold -39.87 and -39.60 dBc (0.28 dB apart) and state 6 at ff_cold
+-41.99 and -42.06 dBc. It would save about 14 % of the bench's CPU time but leaves less of the 0.5 dB
+row, so it is not taken.
