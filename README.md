@@ -92,10 +92,12 @@ Two commands do all the work on a fresh machine:
 
 `make` alone builds the netlists of the xschem cells, synthesises the decoder, draws gvs_core
 (build/layout/gvs_core.gds) and extracts it. Magic's extraction gives every finger of a transistor as a
-device of its own, and layout/merge_fingers.py merges them back, drops the shorted dummies and grounds
-coupling capacitors under 0.5 fF at both ends, so the benches simulate 450 core transistors instead of
-1816. That netlist is the one that both sign-off configurations simulate as gvs_core. Last, gvs/nodesets.py
-writes build/spice/gvs_top_nodesets.spice, a nodeset on each of the 625 nets below the benches' gvs_top
+device of its own, and layout/merge_fingers.py merges them back into the drawn multi-finger devices,
+because the PDK's model scales its outer fringe capacitance with 1/ng and the figures of the datasheet
+need ng (datasheet, section 3), drops the shorted dummies and grounds coupling capacitors under 0.5 fF
+at both ends, so the benches simulate 450 core transistors instead of 1816. That netlist is the one
+that both sign-off configurations simulate as gvs_core. Last, gvs/nodesets.py writes
+build/spice/gvs_top_nodesets.spice, a nodeset on each of the 625 nets below the benches' gvs_top
 instance and on the 13 nets of the decks around it, which the AC decks fill from one operating point
 (gvs/warm.py writes the copy) so that the next ones start from it (datasheet, section 10).
 

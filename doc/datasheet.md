@@ -46,10 +46,12 @@ The top cell gvs_top has the pins listed below.
 
 The table below gives the specification's rows at the four corners from the `signoff run` of `.ci/run`
 in a fresh clone on 2026-12-24 (commit 19e76d8). The source column says where each figure comes from.
-Extracted means the whole circuit with gvs_core simulated from its extraction (fingers merged) and the
-other blocks from their schematics with estimated wire loads, without mismatch. Model means the
-behavioural model of section 5, fitted to block runs of the same corner. A dash marks a corner that the
-row is not judged at.
+Extracted means the whole circuit with gvs_core simulated from its extraction, each drawn multi-finger
+transistor as one device with ng set to its finger count, and the other blocks from their schematics
+with estimated wire loads, without mismatch. Simulated finger by finger, as Magic writes the netlist,
+the lowest S21 fails the specification's 4 dB at ss_hot and ss_cold. Model means the behavioural model
+of section 5, fitted to block runs of the same corner. A dash marks a corner that the row is not judged
+at.
 
 | Row                               | Limit     | tt       | ss_cold  | ss_hot   | ff_cold  | Source    |
 |-----------------------------------|-----------|----------|----------|----------|----------|-----------|
