@@ -32,21 +32,17 @@ The last CI run (`.ci/run` under /usr/bin/time in a fresh clone of commit a902a1
 machine, with an empty HOME and CI=true, 2026-12-24) passed, and used 310.3 core-minutes of CPU (user
 and system time of the whole run, which .ci/run prints on its last line) in 42.6 minutes of wall time.
 That is over the budget of 240 core-minutes and over the 30 minutes that CI aims at on 8 cores. Its
-circuits, benches and limits are those of commit c3e01d5, whose run took 230.4 core-minutes and 31.4
-minutes, and the run of commit 19e76d8, whose decks differ only in how the RF source frequency is set,
-took 192.7 core-minutes and 26.4 minutes. The three runs gave the same figures. Corner by corner, the
-transient benches of the a902a1b run printed 30 to 75 % more CPU time than in the 19e76d8 run for the
-same decks (the sideband 1734 to 1769 s a corner against 1055 to 1076 s, the walk 384 to 405 s against
-227 to 240 s, the settle bench 491 to 539 s against 322 to 333 s, and p1db 584 to 960 s against 430 to
-730 s), and the sideband a third more than in the c3e01d5 run, so the machine ran slower, not the
-benches longer. The budget therefore holds on this machine only when it runs at the speed of the
-19e76d8 run, and has no margin yet. All three runs simulated gvs_core from its extracted layout and the
-other blocks from their schematics.
-signoff/core.toml ended SIGNOFF PASS, and signoff/gvs.toml ended SIGNOFF OPEN: the rows that failed
-(supply coupling and VM compression) are listed in signoff/pending with their attempts and best
-figures, together with the stretch rows, the design review findings not yet built and the crossing
-corners' misses. Only SIGNOFF PASS is signed off. Every bench prints its CPU time, and the datasheet
-(section 10) gives it bench by bench for the run of commit 19e76d8.
+decks are those of commit c3e01d5, whose run took 230.4 core-minutes and 31.4 minutes, and differ from
+those of commit 19e76d8, whose run took 192.7 core-minutes and 26.4 minutes, only in how the RF source
+frequency is set. The three runs gave the same figures; the machine ran slower, not the benches longer
+(datasheet, section 10). The budget therefore holds on this machine only while it runs no more than
+about a quarter slower than in the 19e76d8 run, and has no margin yet. All three runs simulated
+gvs_core from its extracted layout and the other blocks from their schematics. signoff/core.toml ended
+SIGNOFF PASS, and signoff/gvs.toml ended SIGNOFF OPEN: the rows that failed (supply coupling and VM
+compression) are listed in signoff/pending with their attempts and best figures, together with the
+stretch rows, the design review findings not yet built and the crossing corners' misses. Only SIGNOFF
+PASS is signed off. Every bench prints its CPU time, and the datasheet (section 10) gives it bench by
+bench for the run of commit 19e76d8.
 
 Figures at tt from the run of commit 19e76d8 are listed below (the run of c3e01d5 read the same). Extracted means the whole circuit with gvs_core
 extracted, and model the behavioural model fitted at the same corner.

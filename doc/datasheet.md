@@ -49,9 +49,10 @@ in a fresh clone on 2026-12-24 (commit 19e76d8). The source column says where ea
 Extracted means the whole circuit with gvs_core simulated from its extraction, each drawn multi-finger
 transistor as one device with ng set to its finger count, and the other blocks from their schematics
 with estimated wire loads, without mismatch. Simulated finger by finger, as Magic writes the netlist,
-the lowest S21 fails the specification's 4 dB at ss_hot and ss_cold. Model means the behavioural model
-of section 5, fitted to block runs of the same corner. A dash marks a corner that the row is not judged
-at.
+the lowest S21 fails the specification's 4 dB at ss_hot and ss_cold (state 8 at 2.3 GHz, in a run of
+the whole chain outside CI at gain code 7 with that netlist, not repeated for this table). Model means
+the behavioural model of section 5, fitted to block runs of the same corner. A dash marks a corner that
+the row is not judged at.
 
 | Row                               | Limit     | tt       | ss_cold  | ss_hot   | ff_cold  | Source    |
 |-----------------------------------|-----------|----------|----------|----------|----------|-----------|
@@ -500,6 +501,10 @@ save, so the sideband keeps 60 ps.
 The CI run of commit c3e01d5, whose decks differ from these only in how the source frequency is set,
 took 230.4 core-minutes and 31.4 minutes, every bench 20 to 25 % more CPU time than above (sideband
 86.5, p1db 36.8, settle 25.4 and walk 19.6 core-minutes), with the same figures.
+The CI run of commit a902a1b, with the decks of c3e01d5, took 310.3 core-minutes and 42.6 minutes,
+with the same figures; its transient benches printed 30 to 75 % more CPU time a corner than above
+(sideband 1734.1 to 1769.0 s, p1db 583.8 to 960.2 s, settle 490.6 to 538.5 s and walk 384.3 to 404.9 s;
+sideband 116.6, p1db 47.5, settle 34.1 and walk 26.3 core-minutes).
 
 The p1db bench now holds a -40 dBm reference and two levels, -24 and -20 dBm, for 9 settling cycles and
 a 2-cycle window each (15.0 ns). A state whose compression point lies outside the two levels is rerun
